@@ -31,6 +31,11 @@ rsplit0 s0 split0 1k
 vrst rst_src 0 pwl(0 0 2n 0 2.1n {vddd})
 rrst rst_src rst_n 1k
 
+* open INP and INN
+* 10 Mohm to ground gives the coupling capacitors a DC path, so the operating point converges.
+rinp_open inp 0 10meg
+rinn_open inn 0 10meg
+
 * DC levels, 50 ohm a side
 * A source difference of twice the level falls by half on the 100 ohm termination.
 * Each step comes between a level's last sample and the next level's first.
@@ -61,6 +66,11 @@ vtn tn_src 0 pwl(0 {vref_mid+3.5*step}
 + {tl7} {vref_mid-2.5*step} {tl7+ramp} {vref_mid-3.5*step})
 rtn tn_src tn 50
 
+* relax the tolerance for the long run
+* At reltol=1e-4 this deck does not finish within 30 minutes on one core. Decisions and counts
+* are logic levels, and the slice bench resolves thresholds at the tight tolerance.
+.option reltol=1e-3
+
 .control
 * save the decisions, both comparator outputs of every slice, clocks and count
 save v(vdd) v(tp) v(tn) v(clk) v(clkd) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
@@ -76,11 +86,10 @@ end
 
 * run to the count of the last sample
 * 2 preamble cycles, 104 level cycles and 2 of latency after the first sample at 5 ns
-tran 20p 545n
+tran 100p 545n
 rusage time
 
-* resample on a 20 ps grid for the post script
-linearize
+* write the raw time points, the post script interpolates
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt all

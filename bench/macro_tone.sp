@@ -37,6 +37,11 @@ rinp inp_src inp 50
 vinn inn_src 0 sin(0 {-apeak} {ftone})
 rinn inn_src inn 50
 
+* relax the tolerance for the long run
+* At reltol=1e-4 this deck does not finish within 30 minutes on one core. Decisions and counts
+* are logic levels, and the slice bench resolves thresholds at the tight tolerance.
+.option reltol=1e-3
+
 .control
 * save the decisions, both comparator outputs of every slice, clocks and count
 save v(vdd) v(tp) v(tn) v(inp) v(inn) v(vrefh) v(vrefl) v(ibias)
@@ -53,7 +58,7 @@ end
 
 * run to the count of the last sample
 * 2 preamble cycles, 16 settling, 64 counted and 2 of latency after the first sample at 5 ns
-tran 20p 425n
+tran 100p 425n
 rusage time
 
 * average analog power over the counted samples
@@ -62,8 +67,7 @@ meas tran power_avg avg power from=95n to=415n
 let analog_power_mw = 1000*power_avg
 print analog_power_mw
 
-* resample on a 20 ps grid for the post script
-linearize
+* write the raw time points, the post script interpolates
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt all

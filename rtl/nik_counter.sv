@@ -4,13 +4,19 @@
 module nik_counter (
     input  logic        clkd,
     input  logic        rst_n,
-    input  logic [63:0] d,
+    input  logic [31:0] d_high,
+    input  logic [31:0] d_low,
     output logic [6:0]  count
 );
 
   logic [1:0]  reset_sync;
   logic        reset_n;
   logic [63:0] decisions;
+  logic [63:0] d;
+
+  // join the decision halves
+  // The ngspice Icarus shim passes at most 32 bits a port, so the 64 lines arrive as two words.
+  assign d = {d_high, d_low};
 
   // release reset through two flops on clkd
   always_ff @(posedge clkd or negedge rst_n) begin
