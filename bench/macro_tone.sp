@@ -38,8 +38,8 @@ vinn inn_src 0 sin(0 {-apeak} {ftone})
 rinn inn_src inn 50
 
 * relax the tolerance for the long run
-* At reltol=1e-4 this deck does not finish within 30 minutes on one core. Decisions and counts
-* are logic levels, and the slice bench resolves thresholds at the tight tolerance.
+* The same whole macro in macro_dc did not finish within 30 minutes on one core at reltol=1e-4.
+* Counts are logic levels, and the slice bench resolves thresholds at the tight tolerance.
 .option reltol=1e-3
 
 .control
