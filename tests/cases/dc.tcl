@@ -1,0 +1,69 @@
+# DC levels through the measurement script
+
+set dc_arguments {--preamble 2 --levels 8 --settle 3 --count 10}
+set dc_levels [synth::dc_levels 2 {-0.12 -0.0857 -0.0514 -0.0171 0.0171 0.0514 0.0857 0.12} 3 10]
+
+# check a monotonic sweep with a known smallest rise
+# Counted cycles start on an odd settle cycle, so five of ten read base + 1.
+measure_case dc_monotonic dc $dc_arguments [dict create \
+    counts [synth::dc_counts 2 {2 9 17 26 36 45 51 57} 3 10] levels $dc_levels] {
+    mean_count_0 {2.5 0.01} mean_count_7 {57.5 0.01} min_rise_counts {6 0.01}
+    level_mv_0 {-120 0.1} level_mv_7 {120 0.1} unresolved {0 0} count_mismatch {0 0}
+    setup_margin_ns {2.7 0.005}
+}
+
+# check that swapped inputs give negative levels
+measure_case dc_swapped_inputs dc $dc_arguments [dict create \
+    counts [synth::dc_counts 2 {2 9 17 26 36 45 51 57} 3 10] levels $dc_levels swap_inputs 1] {
+    level_mv_0 {120 0.1} level_mv_7 {-120 0.1}
+}
+
+# pick the worst dip in both orders
+measure_case dc_dip_late_worse dc $dc_arguments [dict create \
+    counts [synth::dc_counts 2 {2 9 8 26 36 45 43 57} 3 10] levels $dc_levels] {
+    min_rise_counts {-2 0.01}
+}
+measure_case dc_dip_early_worse dc $dc_arguments [dict create \
+    counts [synth::dc_counts 2 {2 9 7 26 36 45 44 57} 3 10] levels $dc_levels] {
+    min_rise_counts {-2 0.01}
+}
+
+# count a comparator that fails to decide, once in a counted cycle
+measure_case dc_undecided_comparator dc $dc_arguments [dict create \
+    counts [synth::dc_counts 2 {2 9 17 26 36 45 51 57} 3 10] levels $dc_levels \
+    both_low {{20 5}}] {
+    unresolved {1 0} count_mismatch {0 0}
+}
+
+# count a decision line between levels at the counter edge
+measure_case dc_decision_midway dc $dc_arguments [dict create \
+    counts [synth::dc_counts 2 {2 9 17 26 36 45 51 57} 3 10] levels $dc_levels \
+    mid_decision {{40 63} {44 0}}] {
+    unresolved {2 0}
+}
+
+# ignore an undecided comparator during settling
+measure_case dc_undecided_while_settling dc $dc_arguments [dict create \
+    counts [synth::dc_counts 2 {2 9 17 26 36 45 51 57} 3 10] levels $dc_levels \
+    both_low {{15 5}}] {
+    unresolved {0 0}
+}
+
+# take the latest decision as the setup margin, in both orders
+# Slice 9 rises at sample 20 and slice 36 falls at sample 60.
+measure_case dc_late_decision_first dc $dc_arguments [dict create \
+    counts [synth::dc_counts 2 {2 9 17 26 36 45 51 57} 3 10] levels $dc_levels \
+    late {{20 9} 2.1e-9 {60 36} 1.1e-9}] {
+    setup_margin_ns {1.2 0.005}
+}
+measure_case dc_late_decision_last dc $dc_arguments [dict create \
+    counts [synth::dc_counts 2 {2 9 17 26 36 45 51 57} 3 10] levels $dc_levels \
+    late {{20 9} 1.1e-9 {60 36} 2.1e-9}] {
+    setup_margin_ns {1.2 0.005}
+}
+
+# catch a counter one cycle late
+measure_case dc_counter_late dc $dc_arguments [dict create \
+    counts [synth::dc_counts 2 {2 9 17 26 36 45 51 57} 3 10] levels $dc_levels count_delay 1] {
+    count_mismatch {80 0}
+}
