@@ -1,25 +1,25 @@
 Nikspread slice threshold and tail headroom
-* One preamplifier and comparator with the bias, a leaf clock driver, the ladder at code 0
-* and the decision line to the counter. The threshold is found by bisection of the DC input
-* with alterparam; the mismatch draw of the run holds through every reset.
 
 .include bench/nik_supplies.spice
 
-* timing: the slice samples at 1 ns and its decision is read just before the next rising edge
+* sample at 1 ns, read before the next edge
+* Read the first decision after the operating point. A two-cycle version of this deck, which
+* read the second decision at the same input, put the nominal tt threshold 2.5 mV higher
+* (+1.3 against -1.2 mV), so the previous decision moves the next threshold by that much.
 .param tclk=5n tfirst=1n vdiff=0
 .csparam tstop={tfirst+tclk}
 .csparam tread={tfirst+tclk-50p}
 .csparam tquiet={tfirst-0.1n}
 .csparam vhalf={vdd/2}
 
-* slice under test
+* slice
 xpre vip vin vrp vrn outp outn ntail vdd 0 nik_preamp
 xcmp outp outn clk clkb d vdd 0 nik_comparator
 
 * bias
 xbias ibias ntail 0 nik_bias
 
-* reference at code 0, the ladder and its trees as in a tile
+* ladder at code 0
 xladder vrefh vrefl split3 split2 split1 split0 vrp vrn vcm vdd 0 nik_ladder
 vsplit s0 0 0
 rsplit3 s0 split3 1k
@@ -27,22 +27,22 @@ rsplit2 s0 split2 1k
 rsplit1 s0 split1 1k
 rsplit0 s0 split0 1k
 
-* leaf clock driver, fed like the trunk with 50 ps edges through 50 ohm
+* leaf clock driver, 50 ps edges through 50 ohm
 vclk clk_src 0 pulse(0 {vdd} {tfirst-25p} 50p 50p {tclk/2-50p} {tclk})
 rclk clk_src clki 50
 xdrv clki clk clkb vdd 0 nik_clkdrv
 
-* clock inputs of the other three comparators of a tile, about 5 fF each on each line
+* clock inputs of three more comparators
 cclk clk 0 15f
 cclkb clkb 0 15f
 
-* input, differential level about the ladder midpoint through 50 ohm a side, as on TP/TN
+* input about the ladder midpoint, 50 ohm a side
 vvip vip_src 0 {vref_mid+vdiff/2}
 rvip vip_src vip 50
 vvin vin_src 0 {vref_mid-vdiff/2}
 rvin vin_src vin 50
 
-* decision line, 25 fF of wire and a counter input inverter
+* decision line and counter input
 cline d 0 25f
 xmn cin d 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u
 xmp cin d vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=2.92u pd=2.92u
@@ -51,8 +51,8 @@ ccin cin 0 2f
 .control
 save v(d) v(outp) v(outn) v(xpre.si) v(xpre.sr)
 
-* tail headroom: operating point with all four preamplifier gates 60 mV below 0.75 V
-* Headroom is the drain-source voltage of each tail less its saturation voltage; the smaller is printed.
+* find the tail headroom with all four gates at 0.69 V
+* Headroom is each tail's drain-source voltage less its saturation voltage. The smaller one is printed.
 alterparam vref_mid = 0.69
 reset
 op
@@ -65,16 +65,16 @@ end
 print tail_headroom_mv
 alterparam vref_mid = 0.75
 
-* search from -200 to +200 mV
-* Search state is kept in shell variables, which outlive the plot of each transient.
-* A slice that never decides one way leaves an end of the interval on +-200 mV and gives no figure.
+* start the search at +-200 mV
+* Keep the search state in shell variables, because vectors stay behind in each transient's plot.
+* A slice that never decides one way leaves an end of the interval at +-200 mV and gives no figure.
 set lo = -0.2
 set hi = 0.2
 set bad = 0
 
-* bisection, 12 steps of 400 mV leave an interval under 0.1 mV
-* The first point, 0 V, is repeated at the end: its preamplifier output before the first
-* clock edge must come back within 1 uV, which shows the draw held.
+* bisect 12 times, to under 0.1 mV
+* The first point (0 V) is repeated at the end. Its preamplifier output before the first
+* clock edge must come back within 1 uV, which shows that the mismatch draw held.
 set first = 1
 repeat 12
   let mid = ($lo + $hi)/2
@@ -121,7 +121,7 @@ if $hi = 0.2
   set bad = 1
 end
 
-* the threshold, or no figure if the slice did not decide both ways or the repeat moved
+* print the threshold, or no figure on a failed search
 if $bad > 0
   echo error: the slice did not decide both ways within +-200 mV, or the repeated first point moved
 else

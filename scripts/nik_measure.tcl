@@ -245,11 +245,14 @@ set margin ""
 proc counted_sample {first offset} {
     return [expr {$::option(preamble) + $first + $offset}]
 }
+proc take_margin {margin} {
+    if {$margin ne "" && ($::margin eq "" || $margin < $::margin)} { set ::margin $margin }
+}
 proc account {result} {
     lassign $result count ones unresolved margin
     incr ::unresolved $unresolved
     if {$unresolved == 0 && $count != $ones} { incr ::mismatches }
-    if {$margin ne "" && ($::margin eq "" || $margin < $::margin)} { set ::margin $margin }
+    take_margin $margin
 }
 
 if {$mode eq "dc"} {
@@ -258,6 +261,13 @@ if {$mode eq "dc"} {
     set rise ""
     set period [expr {$option(settle) + $option(count)}]
     for {set level 0} {$level < $option(levels)} {incr level} {
+
+        # take the setup margin from the settling cycles too
+        # With the level held, decision lines move mostly in the first cycle after each step.
+        for {set cycle 0} {$cycle < $option(settle)} {incr cycle} {
+            take_margin [lindex [measure_sample [counted_sample [expr {$level * $period}] $cycle]] 3]
+        }
+
         set total 0.0
         set voltage 0.0
         for {set cycle 0} {$cycle < $option(count)} {incr cycle} {
@@ -322,5 +332,5 @@ if {$mode eq "dc"} {
 
 puts "unresolved = $unresolved"
 puts "count_mismatch = $mismatches"
-if {$margin eq ""} { fail "no decision line changed in a counted cycle, so the setup margin is unknown" }
+if {$margin eq ""} { fail "no decision line changed in a measured cycle, so the setup margin is unknown" }
 puts [format "setup_margin_ns = %.3f" [expr {1e9 * $margin}]]

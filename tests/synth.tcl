@@ -164,6 +164,15 @@ proc synth::dc_counts {preamble bases settle count} {
     return $counts
 }
 
+# counts of a DC run that hold each level's base
+proc synth::dc_steady_counts {preamble bases settle count} {
+    set counts [lrepeat $preamble 0]
+    foreach base $bases {
+        lappend counts {*}[lrepeat [expr {$settle + $count}] $base]
+    }
+    return $counts
+}
+
 proc synth::dc_levels {preamble levels settle count} {
     set result [lrepeat $preamble [lindex $levels 0]]
     foreach level $levels {

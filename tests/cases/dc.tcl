@@ -62,6 +62,18 @@ measure_case dc_late_decision_last dc $dc_arguments [dict create \
     setup_margin_ns {1.2 0.005}
 }
 
+# find the setup margin when decisions move only after level steps
+# Slice 5 rises at sample 15, the first settling cycle of the second level.
+measure_case dc_steady_levels dc $dc_arguments [dict create \
+    counts [synth::dc_steady_counts 2 {2 9 17 26 36 45 51 57} 3 10] levels $dc_levels] {
+    mean_count_0 {2 0.01} mean_count_7 {57 0.01} min_rise_counts {6 0.01} setup_margin_ns {2.7 0.005}
+}
+measure_case dc_late_decision_while_settling dc $dc_arguments [dict create \
+    counts [synth::dc_steady_counts 2 {2 9 17 26 36 45 51 57} 3 10] levels $dc_levels \
+    late {{15 5} 2.0e-9}] {
+    setup_margin_ns {1.3 0.005}
+}
+
 # catch a counter one cycle late
 measure_case dc_counter_late dc $dc_arguments [dict create \
     counts [synth::dc_counts 2 {2 9 17 26 36 45 51 57} 3 10] levels $dc_levels count_delay 1] {
