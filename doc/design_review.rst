@@ -28,9 +28,11 @@ run that now covers it. A second reading of the plan added the cases C1 to C3.
        voltage at 3 uA with its gates at 0.69 V, which leaves the tail in
        triode.
      - serious
-     - The current per device was set from the ss, 1.08 V, 0 C operating
-       point, with wide, long tails and tens of kohm of load.
-     - Slice bench figure ``tail_headroom_mv`` at ss_cold, rows
+     - Wide, long tails (4 by 1 um) and 1.5 uA per input device. The slice
+       bench prints the tail headroom at every corner. At ss_cold it is still
+       negative, so the tail works in triode there. The fix is open and
+       listed.
+     - Slice bench figure ``tail_headroom_mv`` at ss_cold (unmet), rows
        ``slice_sigma`` and ``macro_resolved`` at ss_cold.
    * - R3
      - A NAND SR latch behind the double-tail comparator is forced to
