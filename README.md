@@ -79,7 +79,7 @@ The whole run took 45 minutes of wall time. Both whole-macro decks and the slice
 
 ## Open items
 
-`signoff/pending` lists every row that is not met or not built, and every part of the macro that does not exist yet: the real-number model with its threshold deck, the trim, the counter's bench and OpenROAD flow, the drawn tile, the datasheet, the crossing runs and the four planted faults. The preamplifier's tail headroom at ss, 1.08 V, 0 C is below its budget and is listed there too.
+`signoff/pending` lists every row that is not met or not built, and every part of the macro that does not exist yet: the real-number model with its threshold deck, the trim, the counter's bench and OpenROAD flow, the drawn tile, the datasheet, the crossing runs and the four planted faults. The preamplifier's tail headroom at ss, 1.08 V, 0 C and its bandwidth at ss_cold (299 MHz against 300 MHz) are below their budgets and are listed there too.
 
 ## Blocks
 
