@@ -15,8 +15,4 @@ xm6 b clki vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.6
 xm7 clkb vdd b vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xm8 clkb vss b vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* wiring estimate, lines to four comparators
-cw1 clk vss 4f
-cw2 clkb vss 4f
-
 .ends nik_clkdrv

@@ -36,12 +36,4 @@ xm22 qi q vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.
 xm23 d qi vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm24 d qi vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wiring estimate
-cw1 fn vss 0.5f
-cw2 fp vss 0.5f
-cw3 outp vss 0.8f
-cw4 outn vss 0.8f
-cw5 q vss 0.5f
-cw6 qb vss 0.5f
-
 .ends nik_comparator

@@ -21,10 +21,4 @@ xm6 sr ntail vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xr1 vdd outp vss rhigh w=0.5u l=36.8u
 xr2 vdd outn vss rhigh w=0.5u l=36.8u
 
-* wiring estimate
-cw1 outp vss 1.5f
-cw2 outn vss 1.5f
-cw3 si vss 0.5f
-cw4 sr vss 0.5f
-
 .ends nik_preamp

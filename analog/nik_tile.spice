@@ -20,10 +20,4 @@ xc3 a3p a3n clk clkb d3 vdd vss nik_comparator
 xcr1 vrp vss cap_cmim w=19.2u l=19.2u
 xcr2 vrn vss cap_cmim w=19.2u l=19.2u
 
-* wiring estimate, input and reference lines across the tile
-cw1 vip vss 3f
-cw2 vin vss 3f
-cw3 vrp vss 3f
-cw4 vrn vss 3f
-
 .ends nik_tile
