@@ -15,7 +15,11 @@ xarray tp tn vrp vrn ntail clkt
 * analog periphery
 xinput inp inn tp tn vcm vss nik_input
 xladder vrefh vrefl split3 split2 split1 split0 vrp vrn vcm vdd vss nik_ladder
-xbias ibias ntail vss nik_bias
+xbias ibias vcm ntail vss nik_bias
+
+* tail gate line, about 1 mm across the array, closes the bias loop
+rw_tail ibias ntail 200
+cw_tail ntail vss 150f
 xclock clk clkt clkd vdd vss nik_clock
 
 * decision lines to the counter, about 300 um each

@@ -16,8 +16,9 @@ Nikspread slice threshold and tail headroom
 xpre vip vin vrp vrn outp outn ntail vdd 0 nik_preamp
 xcmp outp outn clk clkb d vdd 0 nik_comparator
 
-* bias
-xbias ibias ntail 0 nik_bias
+* bias, with the tail line joined to the replica's drain
+xbias ibias vcm ntail 0 nik_bias
+rline ibias ntail 200
 
 * ladder at code 0
 xladder vrefh vrefl split3 split2 split1 split0 vrp vrn vcm vdd 0 nik_ladder

@@ -18,8 +18,9 @@ rsplit2 s0 split2 1k
 rsplit1 s0 split1 1k
 rsplit0 s0 split0 1k
 
-* bias
-xbias ibias ntail 0 nik_bias
+* bias, with the tail line joined to the replica's drain
+xbias ibias vcm ntail 0 nik_bias
+rline ibias ntail 200
 
 * clock, 50 ps edges through 50 ohm into the receiver and trunk
 vclk clk_src 0 pulse(0 {vdd} {tfirst-25p} 50p 50p {tclk/2-50p} {tclk})

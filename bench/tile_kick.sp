@@ -29,8 +29,9 @@ xrtap_n vrn_tree vrn 0 rppd w=0.5u l=403u
 xctap_p vrp 0 cap_cmim w=12.9u l=12.9u
 xctap_n vrn 0 cap_cmim w=12.9u l=12.9u
 
-* bias
-xbias ibias ntail 0 nik_bias
+* bias, with the tail line joined to the replica's drain
+xbias ibias vcm ntail 0 nik_bias
+rline ibias ntail 200
 
 * clock, 50 ps edges through 50 ohm into the receiver and trunk
 vclk clk_src 0 pulse(0 {vdd} {tfirst-25p} 50p 50p {tclk/2-50p} {tclk})
