@@ -1,7 +1,7 @@
 Nikspread tail bias start-up
 
 * reference current and supply ramps, one of them at a time
-.param ibias_ua=48 vref_mid=0.75 vref_span=0.075
+.param ibias_ua=112 vref_mid=0.75 vref_span=0.075
 .param ibias_start=0 vdd_start={vdd} tramp=1u tstart=1u
 .csparam tramped={tstart}
 
@@ -103,7 +103,7 @@ xp63 vcm vcm vrp vrn out63p out63n ntail vddp 0 nik_preamp
 save i(vmeas_pre) v(ntail)
 
 * steady tail current, mean of 128 tails
-alterparam ibias_start = 48
+alterparam ibias_start = 112
 reset
 op
 let steady_ua = 1e6*i(vmeas_pre)/128
@@ -117,7 +117,7 @@ foreach run 1 2
   if $run = 1
     alterparam ibias_start = 0
   else
-    alterparam ibias_start = 48
+    alterparam ibias_start = 112
     alterparam vdd_start = 0
   end
   reset

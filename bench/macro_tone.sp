@@ -52,7 +52,7 @@ foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
 end
 foreach t 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach s 0 1 2 3
-    save xmac.xarray.xt{$t}.xc{$s}.outp xmac.xarray.xt{$t}.xc{$s}.outn
+    save xmac.xarray.xt{$t}.xc{$s}_outp xmac.xarray.xt{$t}.xc{$s}_outn
   end
 end
 

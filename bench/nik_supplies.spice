@@ -1,7 +1,7 @@
 * Nikspread bench supplies and references
 
 * bias current and reference levels set once for every bench
-.param ibias_ua=48 vref_mid=0.75 vref_span=0.075
+.param ibias_ua=112 vref_mid=0.75 vref_span=0.075
 
 * analog and counter supplies, 0.2 ohm source
 vsupply vdd_src 0 {vdd}

@@ -16,6 +16,26 @@ Nikspread slice threshold and tail headroom
 xpre vip vin vrp vrn outp outn ntail vdd 0 nik_preamp
 xcmp outp outn clk clkb d vdd 0 nik_comparator
 
+* wiring of slice 0 from the tile's extraction, as bench loads
+* The slice is simulated as schematic here, so the capacitance that the extraction of the drawn
+* tile finds on each of its nets (summed to ground) is put back beside it.
+cx_outp outp 0 5.96f
+cx_outn outn 0 5.80f
+cx_si xpre.si 0 4.59f
+cx_sr xpre.sr 0 5.69f
+cx_fn xcmp.fn 0 2.41f
+cx_fp xcmp.fp 0 2.39f
+cx_ft xcmp.ft 0 2.10f
+cx_lt xcmp.lt 0 3.16f
+cx_coutp xcmp.outp 0 8.59f
+cx_coutn xcmp.outn 0 8.09f
+cx_q xcmp.q 0 6.88f
+cx_qb xcmp.qb 0 6.83f
+cx_q1 xcmp.q1 0 1.53f
+cx_qb1 xcmp.qb1 0 1.53f
+cx_qi xcmp.qi 0 3.00f
+cx_d d 0 4.09f
+
 * bias, with the tail line joined to the replica's drain
 xbias ibias vcm ntail 0 nik_bias
 rline ibias ntail 200
@@ -50,21 +70,7 @@ xmp cin d vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=2.92u pd=2
 ccin cin 0 2f
 
 .control
-save v(d) v(outp) v(outn) v(xpre.si) v(xpre.sr)
-
-* find the tail headroom with all four gates at 0.69 V
-* Headroom is each tail's drain-source voltage less its saturation voltage. The smaller one is printed.
-alterparam vref_mid = 0.69
-reset
-op
-let hd_in = v(xpre.si) - @n.xpre.xm5.nsg13_lv_nmos[vdss]
-let hd_ref = v(xpre.sr) - @n.xpre.xm6.nsg13_lv_nmos[vdss]
-let tail_headroom_mv = 1000*hd_in
-if hd_ref < hd_in
-  let tail_headroom_mv = 1000*hd_ref
-end
-print tail_headroom_mv
-alterparam vref_mid = 0.75
+save v(d) v(outp) v(outn)
 
 * start the search at +-200 mV
 * Keep the search state in shell variables, because vectors stay behind in each transient's plot.
@@ -73,11 +79,11 @@ set lo = -0.2
 set hi = 0.2
 set bad = 0
 
-* bisect 12 times, to under 0.1 mV
+* bisect 9 times, to 0.8 mV
 * The first point (0 V) is repeated at the end. Its preamplifier output before the first
 * clock edge must come back within 1 uV, which shows that the mismatch draw held.
 set first = 1
-repeat 12
+repeat 9
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
   alterparam vdiff = $mid

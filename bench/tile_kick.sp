@@ -2,6 +2,14 @@ Nikspread tile kickback on the reference lines
 
 .include bench/nik_supplies.spice
 
+* blocks around the tile
+* The models configuration supplies its own cells in place of these copies, so one deck
+* serves both configurations.
+.include analog/nik_ladder.spice
+.include analog/nik_bias.spice
+.include analog/nik_clock.spice
+.include analog/nik_clkdrv.spice
+
 * timing: clock starts at 10 ns, sampling instants of cycles 3 to 40 measured
 .param tclk=5n tfirst=10n swing=100m
 .csparam vhalf={vdd/2}

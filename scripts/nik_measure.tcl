@@ -53,6 +53,17 @@ proc column_of {name} {
     return [dict get $::column $name]
 }
 
+# take a comparator output by its schematic or its extracted name
+# The extracted tile is flat, so xc0/outp becomes xc0_outp inside it.
+proc comparator_column {tile position side} {
+    set schematic xmac.xarray.xt$tile.xc$position.$side
+    set extracted xmac.xarray.xt$tile.xc${position}_$side
+    foreach name [list $schematic $extracted] {
+        if {[dict exists $::column $name]} { return [dict get $::column $name] }
+    }
+    fail "no column '$schematic' or '$extracted' in $::option(file)"
+}
+
 # find decision lines and comparator outputs
 set slices {}
 dict for {name index} $column {
@@ -64,8 +75,8 @@ foreach slice $slices {
     set tile [expr {$slice / 4}]
     set position [expr {$slice % 4}]
     set decision_column($slice) [column_of xmac.d$slice]
-    set outp_column($slice) [column_of xmac.xarray.xt$tile.xc$position.outp]
-    set outn_column($slice) [column_of xmac.xarray.xt$tile.xc$position.outn]
+    set outp_column($slice) [comparator_column $tile $position outp]
+    set outn_column($slice) [comparator_column $tile $position outn]
 }
 set bit_columns {}
 for {set bit 0} {$bit < 7} {incr bit} { lappend bit_columns [column_of count$bit] }

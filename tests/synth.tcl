@@ -23,6 +23,12 @@ proc synth::set_at {name time value} {
     set current($name) $value
 }
 
+# name a comparator output as the schematic or the flat extracted tile has it
+proc synth::comparator_name {tile position side extracted} {
+    if {$extracted} { return xmac.xarray.xt$tile.xc${position}_$side }
+    return xmac.xarray.xt$tile.xc$position.$side
+}
+
 # write one samples file from a case description
 proc synth::write {path description} {
     variable points
@@ -34,6 +40,7 @@ proc synth::write {path description} {
     set settings [dict merge {
         slices 64 tclk 5e-9 tfirst 5e-9 counts {} levels {} both_low {} mid_decision {}
         late {} count_delay 0 mid_count {} drop {} swap_inputs 0 garble {} truncate 0
+        extracted_names 0
     } $description]
     dict with settings {}
     set samples [llength $counts]
@@ -49,8 +56,8 @@ proc synth::write {path description} {
         set tile [expr {$slice / 4}]
         set position [expr {$slice % 4}]
         column xmac.d$slice 0.0
-        column xmac.xarray.xt$tile.xc$position.outp 0.0
-        column xmac.xarray.xt$tile.xc$position.outn 0.0
+        column [comparator_name $tile $position outp $extracted_names] 0.0
+        column [comparator_name $tile $position outn $extracted_names] 0.0
     }
 
     # draw the clocks
@@ -77,8 +84,8 @@ proc synth::write {path description} {
             set tile [expr {$slice / 4}]
             set position [expr {$slice % 4}]
             set high [expr {$slice < $count ? $vdd : 0.0}]
-            set outp xmac.xarray.xt$tile.xc$position.outp
-            set outn xmac.xarray.xt$tile.xc$position.outn
+            set outp [comparator_name $tile $position outp $extracted_names]
+            set outn [comparator_name $tile $position outn $extracted_names]
             set decided [expr {$edge + 0.6e-9}]
             if {[dict exists $late "$k $slice"]} {
                 set decided [expr {$edge + [dict get $late "$k $slice"]}]

@@ -79,3 +79,10 @@ measure_case dc_counter_late dc $dc_arguments [dict create \
     counts [synth::dc_counts 2 {2 9 17 26 36 45 51 57} 3 10] levels $dc_levels count_delay 1] {
     count_mismatch {80 0}
 }
+
+# read the comparator outputs under the extracted tile's flat names
+measure_case dc_extracted_names dc $dc_arguments [dict create \
+    counts [synth::dc_counts 2 {2 9 17 26 36 45 51 57} 3 10] levels $dc_levels \
+    both_low {{20 5}} extracted_names 1] {
+    unresolved {1 0} min_rise_counts {6 0.01}
+}
