@@ -3,7 +3,11 @@
 CONFIG := signoff/nikspread.toml
 VVP    := build/rtl/nik_counter.vvp
 
-.PHONY: all rtl test macro signoff clean
+# kit and the Python that has the klayout module
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: all rtl test macro signoff clean layout tile-png crossings
 
 all: rtl
 
@@ -23,9 +27,62 @@ macro: rtl
 	signoff sim $(CONFIG) macro_tone --corner tt
 	signoff sim $(CONFIG) macro_dc --corner tt
 
-# full sign-off, every bench at every corner
-signoff: rtl
+# full sign-off, every bench at every corner, and the drawn tile
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/nikspread_tile.toml
 
 clean:
 	rm -rf build
+
+# tile layout
+# Magic writes rhigh without nSD and EXTBlock, so its pSD is copied onto both.
+define RHIGH_LAYERS
+import klayout.db as db
+path = "build/layout/nik_tile.gds"
+layout = db.Layout()
+layout.read(path)
+psd = layout.layer(14, 0)
+added = 0
+for cell in layout.each_cell():
+    if cell.name.startswith("rhigh"):
+        for target in (layout.layer(7, 0), layout.layer(111, 0)):
+            cell.shapes(target).insert(cell.shapes(psd))
+        added += 1
+if added == 0:
+    raise SystemExit(f"{path}: no rhigh cell found")
+layout.write(path)
+print(f"added nSD and EXTBlock to {added} rhigh cell(s)")
+endef
+export RHIGH_LAYERS
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/nik_tile.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/nik_tile.tcl
+	$(PYTHON_EXE) -c "$$RHIGH_LAYERS"
+
+# tile layout picture
+tile-png: layout
+	mkdir -p doc
+	$(PYTHON_EXE) layout/render_tile.py build/layout/nik_tile.gds doc/nik_tile.png
+
+# crossings of the corners, each block's shortest bench
+# Kept out of CI. Each run logs to build/crossings, and a failed run does not stop the others.
+CROSSINGS        := bench/crossings.toml
+CROSSING_CORNERS := ss_cold_low ff_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := preamp bias_loop bias_start slice slice16 tile_delay tile_kick noise
+CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),crossing-$(bench).$(corner)))
+
+crossing_name    = $(firstword $(subst ., ,$(1)))
+crossing_bench   = $(patsubst slice16,slice,$(call crossing_name,$(1)))
+crossing_corner  = $(lastword $(subst ., ,$(1)))
+crossing_samples = $(if $(filter slice16,$(call crossing_name,$(1))),16,0)
+
+crossings: $(CROSSING_RUNS)
+
+crossing-%:
+	@mkdir -p build/crossings
+	{ signoff sim $(CROSSINGS) $(call crossing_bench,$*) --corner $(call crossing_corner,$*) \
+	    --samples $(call crossing_samples,$*) -j 1 --out build/crossings/$* \
+	  || echo "$*: signoff sim failed"; } 2>&1 | tee build/crossings/$*.log

@@ -4,7 +4,8 @@ Design review
 The plan of the Nikspread macro was reviewed before design work by reviewers who
 had only the requirements and the plan. Each finding below was shown with a
 concrete failing case. The table gives the fix that was adopted and the test or
-run that now covers it. A second reading of the plan added the cases C1 to C3.
+run that now covers it. A second reading of the plan added the cases C1 to C3, and a review of the first
+whole macro and of the revised plan added L1 to L7 and M1 to M5.
 
 .. list-table::
    :header-rows: 1
@@ -28,12 +29,12 @@ run that now covers it. A second reading of the plan added the cases C1 to C3.
        voltage at 3 uA with its gates at 0.69 V, which leaves the tail in
        triode.
      - serious
-     - Wide, long tails (4 by 1 um) and 1.5 uA per input device. The slice
-       bench prints the tail headroom at every corner. At ss_cold it is still
-       negative, so the tail works in triode there. The fix is open and
-       listed.
-     - Slice bench figure ``tail_headroom_mv`` at ss_cold (unmet), rows
-       ``slice_sigma`` and ``macro_resolved`` at ss_cold.
+     - The tails work in triode on purpose. Their gate comes from a replica
+       of the slice stack whose input devices sit on the ladder midpoint, so
+       the tail current follows the bias share at any common mode (see L1).
+     - Rows ``preamp_current_cm``, ``preamp_gain_cm`` and
+       ``preamp_ratio_cm`` at every corner, and ``slice_sigma`` and
+       ``macro_resolved`` at ss_cold.
    * - R3
      - A NAND SR latch behind the double-tail comparator is forced to
        Q = Qb = 1 in every reset phase, just before the counter samples.
@@ -91,3 +92,82 @@ run that now covers it. A second reading of the plan added the cases C1 to C3.
        split code.
      - Rows ``sfdr`` and ``hd3_reduction``, once the model is built. The
        model is listed as open.
+   * - L1
+     - At ss, 1.08 V and 0 C with all four gates at 0.69 V the preamplifier
+       tail works in triode (headroom -48 to -5 mV over 64 samples), so the
+       pair currents, gains and split scaling move with the common mode.
+     - serious
+     - Replica tail bias in ``nik_bias``: 32 input devices on the ladder
+       midpoint over 16 tails, 16 slices' area at the slice's current
+       density, with its drain joined to the tail line by the level above.
+       The loop has its own stability and start-up benches.
+     - Rows ``preamp_current_cm``, ``preamp_gain_cm``, ``preamp_ratio_cm``
+       (preamp bench, 8 samples at every corner), ``bias_phase_margin``,
+       ``bias_loop_gain`` (bias_loop bench), ``bias_start_ibias``,
+       ``bias_start_supply`` and ``bias_start_final`` (bias_start bench),
+       each at every corner. Planted fault ``bias_half_replica``.
+   * - L2
+     - A scratch AC deck gave 299 MHz of preamplifier bandwidth at ss_cold
+       against the 300 MHz budget, and no project bench measured it.
+     - moderate
+     - The preamp bench prints the gain, the -3 dB bandwidth loaded by the
+       comparator in reset and in evaluation, and the pair currents over
+       the common mode. With the drawn tile's 6 fF of wiring on each output
+       the loads were halved and the current raised 2.3 times.
+     - Rows ``preamp_bandwidth`` and ``preamp_gain`` at every corner.
+   * - L5
+     - The noise bench loaded the input and reference lines with stand-in
+       capacitors, which a drawn tile would not follow.
+     - moderate
+     - The noise deck loads the lines with the 16 tiles themselves, held in
+       their reset phase. With the layout key set they are the extracted
+       tile.
+     - Row ``common_noise`` at every corner.
+   * - L6
+     - The tile's LVS would compare against schematics that hold wire-load
+       capacitors.
+     - moderate
+     - The estimates left ``nik_tile``, ``nik_preamp``, ``nik_comparator``
+       and ``nik_clkdrv``. The slice and preamp benches, which simulate the
+       slice as schematic, carry the capacitance that the extraction finds on
+       each of slice 0's nets as bench loads.
+     - LVS of ``signoff/nikspread_tile.toml``.
+   * - M3
+     - The extracted tile is flat and names the comparator outputs
+       ``xc0_outp``, so probes of ``xc0.outp`` find no column.
+     - serious
+     - The macro decks save the extracted names, and the measurement script
+       accepts either spelling.
+     - Rows ``macro_monotonic``, ``macro_resolved``, ``tone_amplitude`` and
+       ``tone_residual`` with the layout key, and the test case
+       ``dc_extracted_names``.
+   * - M4
+     - A replica of slice-sized devices would move every tail of the die by
+       about 17 % with its own mismatch, and a threshold deck that leaves out
+       blocks of the macro would draw other mismatch for them.
+     - serious
+     - The replica has 16 times the slice stack's area at the same current
+       density. The macro keeps its block order (array, input network,
+       ladder, bias, clock), which the threshold deck is to repeat.
+     - Device sizes in ``analog/nik_bias.spice``. The threshold deck waits
+       for the model.
+
+Findings that wait for the model
+--------------------------------
+
+The findings L3, L4, L7, M1, M2 and M5 concern the threshold deck, the
+agreement figure, the model bench and the third-harmonic statistic. None of
+these parts is built yet, so each finding stands with its part in
+``signoff/pending``:
+
+- L3: the agreement figure is taken in ``macro_dc``, which already runs the
+  macro deck, and the model bench does not repeat it.
+- L4: the threshold deck instantiates the 16 tiles that signoff supplies, in
+  the order of ``nik_array``.
+- L7: the agreement compares the macro deck at reltol=1e-3 with thresholds
+  found at the macro deck's tolerance; a miss is settled by one run at 1e-4.
+- M1: ``macro_dc`` searches the thresholds at split code 8.
+- M2: the threshold deck uses every reading of a step and is timed before
+  anything is built on it.
+- M5: the third-harmonic reduction is the level in counts at code zero less
+  the level at the trimmed code, with the same tone at both.

@@ -11,7 +11,7 @@ Sixty-four slices compare the differential input with a shared reference. Their 
  INN --||-- TN --+  50 + 50 ohm, centre tap    preamplifier, double-tail    input and output
                  |  to the ladder midpoint     comparator, NOR SR latch     registers on CLKD
  VREFH -- 30-segment rppd ladder -- VREFL      two 16:1 TG trees --- VRP, VRN (group B swapped)
- IBIAS -- nik_bias --- tail gate line ------- all tiles
+ IBIAS -- nik_bias (replica of the slice stack) --- tail gate line --- all tiles
  CLK ---- nik_clock --- trunk --- 16 leaf drivers (CLK, CLKB)
                     \-- CLKD (0.8 ns after the falling edge of CLK) ---> counter, port
 ```
@@ -87,12 +87,12 @@ The whole run took 45 minutes of wall time. Both whole-macro decks and the slice
 |---|---|---|
 | nik_input | analog/nik_input.spice | coupling cap_cmim (4 x 50 pF a side), 2 x 50 ohm rppd termination, 22 pF centre-tap decoupling |
 | nik_ladder | analog/nik_ladder.spice | 30 rppd segments, two binary transmission-gate trees for taps 15 + k and 15 - k, code buffers, 4 pF on each reference line |
-| nik_bias | analog/nik_bias.spice | IBIAS diode and the tail gate line |
-| nik_preamp | analog/nik_preamp.spice | input pair and reference pair summing at shared rhigh loads |
+| nik_bias | analog/nik_bias.spice | replica of 16 slice stacks (32 input devices on the ladder midpoint over 16 tails) that sets the tail gate line, and its decoupling |
+| nik_preamp | analog/nik_preamp.spice | input pair and reference pair summing at shared rhigh loads of about 57 kohm, tails in triode at 7 uA each |
 | nik_comparator | analog/nik_comparator.spice | double-tail latch, NOR SR latch, line buffer |
 | nik_clkdrv | analog/nik_clkdrv.spice | tile clock driver, CLK and CLKB for four comparators |
 | nik_clock | analog/nik_clock.spice | clock receiver, trunk driver, CLKD delay |
-| nik_tile | analog/nik_tile.spice | four slices (A, B, A, B), one clock driver, 0.55 pF on each reference line |
+| nik_tile | analog/nik_tile.spice, layout/nik_tile.tcl | four slices (A, B, A, B), one clock driver, 0.55 pF on each reference line, drawn in Magic Tcl |
 | nik_array | analog/nik_array.spice | 16 tiles |
 | nikspread | analog/nikspread.spice | the macro, with the counter co-simulated through d_cosim |
 | nik_counter | rtl/nik_counter.sv | ones counter, input and output registers on CLKD, reset synchroniser |
@@ -105,7 +105,7 @@ The whole run took 45 minutes of wall time. Both whole-macro decks and the slice
 | INP, INN | analog input | differential input, AC-coupled, 100 ohm differential termination |
 | TP, TN | analog, test | slice-side input nodes for DC levels and the trim, left open in operation |
 | VREFH, VREFL | analog input | ladder ends, (VREFH + VREFL)/2 = 0.75 V. A difference of 75 mV gives 5 mV of delta per code |
-| IBIAS | analog input | bias current sourced into the macro |
+| IBIAS | analog input | bias current sourced into the macro, 112 uA. It sets 7 uA in each preamplifier tail, 1/16 of it, at any input common mode |
 | CLK | digital input | 200 MHz sampling clock, 50 +- 5 % duty cycle. The slices sample on its rising edge |
 | SPLIT[3:0] | digital input | split code k, delta = k (VREFH - VREFL)/15. Code 0 gives no split |
 | RST_N | digital input | counter reset, active low, released through two flip-flops on CLKD |

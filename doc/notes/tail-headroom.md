@@ -6,8 +6,8 @@ The slice bench prints `tail_headroom_mv`, the drain-source voltage of the pream
 ## Cause
 At ss_cold the input devices have a threshold of 0.54 V and carry 1.19 µA each, so with their gates at 0.69 V the common source sits at 0.104 V. The tail (4 by 1 µm) needs 0.114 V to saturate at 2.4 µA, although it is only 37 mV above its own threshold: its saturation voltage is already near the weak-inversion floor of a few thermal voltages. Together the input pair's gate overdrive and the tail's saturation voltage need about 0.25 V, and the gates leave 0.15 V above the input devices' threshold.
 
-## What would fix it
-Sizing alone does not reach +50 mV. A wider tail lowers its saturation voltage by a few millivolts only. Halving the preamplifier current lowers the input pair's gate-source voltage by about 20 mV, but the comparator load then limits the bandwidth below the 300 MHz budget unless the loads and the comparator input shrink with it. Wider input devices of the same length lower the gate-source voltage but also the threshold spread, which sits near the 25 mV floor at tt. The change that gives the room is in the topology (for instance a tail biased in deep triode on purpose, with the split scaling of the two pairs checked over the input common mode), and it waits for the slice to be reworked with the model in place.
+## Fix
+Sizing alone does not reach +50 mV, so the tails now work in triode on purpose. Their gate comes from a replica of the slice stack in `nik_bias`: 32 input devices with their gates on the ladder midpoint, over 16 tails whose gate is the tail line, with IBIAS forced into the replica's drain and the drain joined to the line by the level above. Because the ladder midpoint is also the common mode of both pairs of every slice, the replica's common source follows the slices' own, and the tail line settles wherever the stack sinks the bias share. The replica has 16 slices' area at the slice's current density, so its own mismatch moves every tail by a few per cent at most.
 
 ## Status
-Open. The figure is printed by every slice run and stands in the pending list. Rows `slice_sigma` and `macro_resolved` are met at ss_hot and ss_cold in the same run, so the slices still decide with their tails in triode, but the split scaling over the input common mode has not been checked.
+Fixed. The preamp bench steps all four gates and the ladder midpoint over 0.75 V plus and minus 60 mV. At ss_cold, with no mismatch and the loads of the first cut, each pair's current moved 3.0 % and its gain 3.5 % (`signoff sim signoff/nikspread.toml preamp --corner ss_cold`, schematic), where 10 % is allowed. The rows `preamp_current_cm`, `preamp_gain_cm` and `preamp_ratio_cm` hold these at every corner with 8 mismatch samples, and the planted fault `bias_half_replica` shows that a replica of the wrong size fails them.
