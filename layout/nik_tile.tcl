@@ -8,20 +8,22 @@ set mag_dir $root/build/layout
 
 # Each slice is a strip mirrored about x = 0, with Metal3 tracks between its device rows.
 # Pins reach the tracks on Metal2 and bands join on Metal4, so Metal4 and Metal5 carry only
-# the vertical tile lines: inputs and references at the sides, clocks at the centre.
+# the vertical tile lines: inputs, shields and references at the sides, clocks at the centre.
 
 # track pitch
 set pitch 0.52
 
-# side lines, from the centre outward
+# Side lines, from the centre outward. Each input line lies between ntail and a vss shield, which
+# keep it off the reference lines.
 set res_half [expr {$rhigh_length / 2.0 + 0.43}]
 set x_ntail 10.0
 set x_vip -11.0
 set x_vin 11.0
-set x_vrn_left -12.0
-set x_vrp_left -12.8
-set x_vrp_right 12.0
-set x_vrn_right 12.8
+set x_shield 12.0
+set x_vrn_left -13.0
+set x_vrp_left -13.8
+set x_vrp_right 13.0
+set x_vrn_right 13.8
 
 # Power lines go outside whichever is wider, the resistors or the side lines, so that
 # short loads never pull them onto vip, vin or the references.
@@ -252,7 +254,7 @@ proc to_power {band net} {
 # one slice
 proc slice {index y0} {
     global res_half rhigh_length pitch x_vdd x_vss
-    global x_ntail x_vip x_vin x_vrn_left x_vrp_left x_vrp_right x_vrn_right x_clk x_clkb
+    global x_shield x_ntail x_vip x_vin x_vrn_left x_vrp_left x_vrp_right x_vrn_right x_clk x_clkb
     set s s$index
     set group_b [expr {$index % 2}]
     puts [format "slice %d at y = %.2f um (group %s)" $index $y0 [expr {$group_b ? "B" : "A"}]]
@@ -270,8 +272,8 @@ proc slice {index y0} {
     }
     set x_end [expr {$res_half - 0.15}]
 
-    # preamplifier gate band
-    set top [band B0$s [expr {$y_up + 0.9}] {vrn|vrp vip|vin ntail}]
+    # preamplifier gate band, with ntail between the input and reference tracks
+    set top [band B0$s [expr {$y_up + 0.9}] {vip|vin ntail vrn|vrp}]
     set y_r0 [expr {$top + 0.75}]
 
     # preamplifier row, gates down; group B takes vrp on the left reference gate
@@ -402,8 +404,15 @@ proc slice {index y0} {
     drop5 BG$s clkb $x_clkb
     foreach band [list B1$s BN$s] {
         to_power $band vss
+        drop4 $band vss [expr {-$x_shield}]
+        drop4 $band vss $x_shield
     }
     to_power BP$s vdd
+
+    # The ntail track runs out to the input drops, so that it parts the input and reference
+    # tracks along their whole length.
+    reach B0$s ntail $x_vip
+    reach B0$s ntail $x_vin
 
     # output to the right edge
     reach BP$s d [expr {$x_vss + 0.8}]
@@ -480,26 +489,40 @@ set y [slice 2 $y]
 set y [slice 3 $y]
 set y_slices_top $y
 
-# Straps join the two copies of each side line. ntail runs between the reference straps, so that
-# both references see it alike.
+# Straps join the two copies of each side line. ntail runs between the reference straps and a vss
+# track closes the band on either side, so that both references see the same neighbours; the
+# slice's top vdd track would otherwise lie next to vrp alone.
 puts [format "line straps at y = %.2f um" $y]
-band S [expr {$y + 0.3}] {vrp ntail vrn}
+set y_strap [expr {$y + 0.3}]
+band S_low $y_strap {vss}
+band S [expr {$y_strap + $pitch}] {vrp ntail vrn}
+set y_strap_top [band S_high [expr {$y_strap + 4 * $pitch}] {vss}]
 foreach {net x} [list vrp $x_vrp_left vrp $x_vrp_right vrn $x_vrn_left vrn $x_vrn_right \
         ntail [expr {-$x_ntail}] ntail $x_ntail] {
     drop4 S $net $x
 }
-set y_strap_top [expr {$y + 0.3 + 2 * $pitch}]
+foreach band {S_low S_high} {
+    to_power $band vss
+    drop4 $band vss [expr {-$x_shield}]
+    drop4 $band vss $x_shield
+}
 
 draw_tracks
 
 # tile lines
 set y_island [expr {$y_strap_top + 1.5}]
 set y_top_lines [expr {$y_strap_top + 0.3}]
-foreach x [list $x_vip $x_vin [expr {-$x_ntail}] $x_ntail $x_vrp_left $x_vrn_right] {
+foreach x [list [expr {-$x_shield}] $x_shield [expr {-$x_ntail}] $x_ntail $x_vrp_left $x_vrn_right] {
     vwire metal4 $x 0 $y_top_lines
 }
 foreach x [list $x_vrn_left $x_vrp_right] {
     vwire metal4 $x 0 [expr {$y_island + 0.2}]
+}
+
+# The input lines end at the last slice, since no strap joins them, and so stay off the
+# reference straps.
+foreach x [list $x_vip $x_vin] {
+    vwire metal4 $x 0 $y_slices_top
 }
 vwire metal5 $x_clk 0.5 $y_slices_top $clock_width
 vwire metal5 $x_clkb 0.5 $y_slices_top $clock_width

@@ -1,0 +1,141 @@
+# Crossings of the corners
+
+Nikspread's rows are judged at four locked corners: tt, ss_hot, ss_cold and ff_cold. The specified ranges of 1.08 to 1.32 V and 0 to 100 C also allow crossings that none of these corners reaches, such as fast transistors that run hot at the low supply, or resistors and capacitors at the opposite corner to the transistors. Before the corners count as closed, you run each block's shortest bench once at these crossings. The runs are kept out of CI and no row judges them, so this page compares every figure with its limit and budget.
+
+## Corners
+
+| Corner | MOS | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_low | ss | 1.08 V | 0 C | wcs |
+| ff_hot_low | ff | 1.08 V | 100 C | bcs |
+| ss_bcs | ss | 1.08 V | 0 C | bcs |
+| ff_wcs | ff | 1.32 V | 0 C | wcs |
+
+ss_cold_low is the locked ss_cold corner under its crossing name. The bipolar corner follows the MOS one, although no block uses a bipolar device.
+
+## Running them
+
+Run all of them, three at a time:
+
+```
+make -j3 crossings
+```
+
+Each run is one `signoff sim bench/crossings.toml BENCH --corner CORNER --samples 0`, and the slice bench runs a second time with `--samples 16`. Every run writes its console output to `build/crossings/BENCH.CORNER.log` and its decks and logs to the folder of the same name. A failed run is logged and the others go on.
+
+`bench/crossings.toml` holds the four corners with the same cells, benches and simulator options as the sign-off configuration, and no rows. It lies outside `signoff/` so that CI does not run it. When a cell or bench of the sign-off configuration changes, or a block gets its layout key there, make the same change in this file.
+
+| Bench | Blocks it covers |
+|---|---|
+| preamp | nik_preamp, nik_bias |
+| bias_loop, bias_start | nik_bias |
+| slice | nik_preamp and nik_comparator, the threshold |
+| tile_delay | nik_comparator, nik_clkdrv, nik_clock |
+| tile_kick | nik_tile, nik_ladder |
+| noise | nik_input, nik_ladder |
+
+## Results
+
+Every figure below comes from one `make -j3 crossings` on 2026-12-23, of the sources as committed with this page. In tile_delay, tile_kick and noise the tile is the netlist extracted from its layout, as the layout key in both configurations sets it. Every other block, and the whole of the other benches, is the schematic. Mismatch is off except in the 16-sample slice runs, which use signoff's fixed seeds. The tables leave out the intermediate measures that a bench prints on its way, such as edge times and bisection points; the run logs hold them.
+
+A limit comes from the Nikspread specification limits or from a row of the sign-off configuration. A budget comes from Nikspread architecture, section Blocks and budgets.
+
+### preamp
+
+Run: `signoff sim bench/crossings.toml preamp --corner CORNER --samples 0`, 2026-12-23, schematic.
+
+| Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
+|---|---|---|---|---|---|
+| preamp_gain | 2.45 | **1.25** | 1.83 | 2.49 | 1.5 to 3 |
+| gain_ratio | 1 | 1 | 1 | 1 | |
+| bandwidth_mhz | 461 | 768 | 632 | 424 | at least 300 |
+| current_shift_pct | 1.62 | 1.26 | 4.53 | 0.60 | at most 10 |
+| gain_shift_pct | 3.15 | 1.48 | 3.72 | 2.42 | at most 10 |
+| ratio_shift_pct | 0 | 0 | 0 | 0 | at most 5 |
+
+### bias_loop
+
+Run: `signoff sim bench/crossings.toml bias_loop --corner CORNER --samples 0`, 2026-12-23, schematic.
+
+| Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
+|---|---|---|---|---|---|
+| tail_gate (V) | 0.409 | 0.254 | 0.409 | 0.303 | |
+| replica_source (V) | 0.072 | 0.181 | 0.072 | 0.172 | |
+| loop_gain_db | 29.6 | 28.6 | 29.6 | 41.2 | at least 26 |
+| unity_mhz | 22.2 | 38.9 | 23.5 | 48.9 | |
+| phase_margin_deg | 90.1 | 90.1 | 90.0 | 88.3 | at least 60 |
+
+### bias_start
+
+Run: `signoff sim bench/crossings.toml bias_start --corner CORNER --samples 0`, 2026-12-23, schematic.
+
+| Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
+|---|---|---|---|---|---|
+| steady_ua | 7.08 | 7.31 | 7.37 | 7.20 | |
+| ibias_settle_ns | 996 | 994 | 997 | 993 | at most 2000 |
+| supply_settle_ns | 966 | 904 | 961 | 887 | at most 2000 |
+| start_error_pct | 0.00001 | 0.00001 | 0.00003 | 0.00006 | at most 1 |
+
+### slice
+
+Runs: `signoff sim bench/crossings.toml slice --corner CORNER --samples 0`, and the same with `--samples 16`, 2026-12-23, schematic.
+
+| Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
+|---|---|---|---|---|---|
+| offset_mv, no mismatch | -0.39 | 1.17 | -0.39 | -2.73 | |
+| repeat_shift_uv, no mismatch | 0 | 0 | 0 | 0 | at most 1 in the bench |
+| offset_mv, sigma of 16 samples | 40.7 | 49.9 | 43.1 | 41.0 | 25 to 60, budget 32 to 50 |
+| offset_mv, range of 16 samples | -73.8 to 57.4 | -91.8 to 93.4 | -79.3 to 63.7 | -74.6 to 60.5 | |
+| repeat_shift_uv, largest of 16 samples | 0.5 | 0.0 | 0.4 | 0.5 | at most 1 in the bench |
+
+The limit of 25 to 60 mV applies to the sigma of 64 samples. The sigma of 16 samples is uncertain by about 18 %, so 49.9 mV at ff_hot_low says only that the spread there lies near the top of the 32 to 50 mV budget.
+
+### tile_delay
+
+Run: `signoff sim bench/crossings.toml tile_delay --corner CORNER --samples 0`, 2026-12-23, extracted tile.
+
+| Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
+|---|---|---|---|---|---|
+| clk_to_q_ns | 1.70 | **no figure** | 1.80 | **no figure** | at most 2.0, budget 1.2 |
+
+### tile_kick
+
+Run: `signoff sim bench/crossings.toml tile_kick --corner CORNER --samples 0`, 2026-12-23, extracted tile.
+
+| Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
+|---|---|---|---|---|---|
+| vrp_settled (V) | 0.76982 | 0.76978 | 0.76979 | 0.76996 | |
+| vrn_settled (V) | 0.73018 | 0.73022 | 0.73021 | 0.73033 | |
+| peak_vrp_mv | 0.78 | 1.05 | 0.83 | 0.79 | |
+| peak_vrn_mv | 0.86 | 1.02 | 0.89 | 0.82 | |
+| kick_vrp_mv | 0.74 | 0.85 | 0.87 | 0.71 | |
+| kick_vrn_mv | 0.73 | 0.88 | 0.85 | 0.76 | |
+| kick_diff_mv | 1.47 | 1.73 | 1.72 | 1.47 | |
+| kickback_mv | **1.47** | **1.73** | **1.72** | **1.47** | at most 2.0, budget and stretch 1.0 |
+
+### noise
+
+Run: `signoff sim bench/crossings.toml noise --corner CORNER --samples 0`, 2026-12-23, extracted tile.
+
+| Figure (uV rms) | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
+|---|---|---|---|---|---|
+| termination_uv | 28.1 | 31.5 | 26.9 | 28.1 | |
+| hand_termination_uv | 27.5 | 32.1 | 27.5 | 27.5 | |
+| rppd_uv | 19.8 | 23.1 | 19.8 | 19.8 | |
+| hand_rppd_uv | 19.4 | 22.7 | 19.4 | 19.4 | |
+| vrp_uv | 21.5 | 27.6 | 23.7 | 20.8 | budget 40 |
+| vrn_uv | 21.6 | 27.6 | 23.7 | 20.3 | budget 40 |
+| ladder_uv | 30.1 | 38.5 | 33.0 | 28.8 | |
+| common_uv | 41.2 | 49.8 | 42.6 | 40.2 | at most 200, budget 80 |
+
+## What misses at the crossings
+
+The preamplifier's gain falls to 1.25 at ff_hot_low, under the row limit and budget of 1.5. Its load resistors are at their low corner and lower still at 100 C, while the input pair's transconductance at its fixed current falls with temperature. Every other preamplifier and bias figure holds at every crossing.
+
+The extracted tile stops working in tile_delay at ff_hot_low and ff_wcs. At 5 mV of overdrive none of its four slices changes its decision when the input changes sign, so the bench prints no figure. At ff_hot_low the slices still decide the same way at 10 mV and toggle at 20 mV, with 0.63 ns, and the schematic tile toggles at 5 mV with 0.46 ns. The drawn tile therefore gives all four slices a common offset between 10 and 20 mV there, larger than the overdrive that the clock-to-output row uses.
+
+At ss_cold_low and ss_bcs the clock-to-output delay is 1.70 and 1.80 ns. Both are under the 2.0 ns limit, which the specification sets at ss_hot, but over the comparator's 1.2 ns budget, so the cold slow crossings take about half of the timing margin at the counter.
+
+The kickback of the extracted tile is 1.47 to 1.73 mV at every crossing. That is under the 2.0 mV limit, but over the tile's 1 mV budget and the 1 mV stretch row. In every case it is the difference of the two lines that sets it, as VRP and VRN move by similar amounts in opposite directions.
+
+The slice spread, the bias loop and its start-up, and the common noise hold their limits and budgets at every crossing.
