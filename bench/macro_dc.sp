@@ -1,6 +1,6 @@
 Nikspread macro DC levels
 * Eight differential levels on TP/TN over +-120 mV, split code 8.
-* Each level is held 3 cycles and counted for 10. INP and INN are left open.
+* Each level is held 1 cycle and counted for 10. INP and INN are left open.
 
 .include bench/nik_supplies.spice
 .include analog/nik_array.spice
@@ -8,8 +8,10 @@ Nikspread macro DC levels
 
 .model nik_counter_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nik_counter.vvp"]
 
-* timing: first sample at 5 ns, 2 cycles of reset and pipeline fill, 13 cycles a level
-.param tclk=5n tfirst=5n preamble=2 per_level=13
+* timing: first sample at 5 ns, 2 cycles of reset and pipeline fill, 11 cycles a level
+* One settling cycle is enough. At tt with the extracted tile and two seeds, the mean counts
+* after one and after three settling cycles were equal at all eight levels.
+.param tclk=5n tfirst=5n preamble=2 per_level=11
 
 * macro
 xmac inp inn tp tn vrefh vrefl ibias clk split3 split2 split1 split0 rst_n
@@ -85,8 +87,8 @@ foreach t 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * run to the count of the last sample
-* 2 preamble cycles, 104 level cycles and 2 of latency after the first sample at 5 ns
-tran 100p 545n
+* 2 preamble cycles, 88 level cycles and 2 of latency after the first sample at 5 ns
+tran 100p 465n
 rusage time
 
 * write the raw time points, the post script interpolates

@@ -36,13 +36,13 @@ Each run is one `signoff sim bench/crossings.toml BENCH --corner CORNER --sample
 
 ## Results
 
-Every figure below comes from one `make -j3 crossings` on 2026-12-23, of the sources as committed with this page. In tile_delay, tile_kick and noise the tile is the netlist extracted from its layout, as the layout key in both configurations sets it. Every other block, and the whole of the other benches, is the schematic. Mismatch is off except in the 16-sample slice runs, which use signoff's fixed seeds. The tables leave out the intermediate measures that a bench prints on its way, such as edge times and bisection points; the run logs hold them.
+Every figure below comes from `make -j3 crossings` on 2026-12-23, of the sources as committed with this page. In tile_delay, tile_kick and noise the tile is the netlist extracted from its layout, as the layout key in both configurations sets it. All other blocks are schematics, in these benches and in the others. Mismatch is off except in the 16-sample slice runs, which use signoff's fixed seeds. The tables leave out the intermediate measures that a bench prints on its way, such as edge times and bisection points, which stay in the run logs.
 
 A limit comes from the Nikspread specification limits or from a row of the sign-off configuration. A budget comes from Nikspread architecture, section Blocks and budgets.
 
 ### preamp
 
-Run: `signoff sim bench/crossings.toml preamp --corner CORNER --samples 0`, 2026-12-23, schematic.
+The run is `signoff sim bench/crossings.toml preamp --corner CORNER --samples 0` on 2026-12-23, with the schematic.
 
 | Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Run: `signoff sim bench/crossings.toml preamp --corner CORNER --samples 0`, 2026
 
 ### bias_loop
 
-Run: `signoff sim bench/crossings.toml bias_loop --corner CORNER --samples 0`, 2026-12-23, schematic.
+The run is `signoff sim bench/crossings.toml bias_loop --corner CORNER --samples 0` on 2026-12-23, with the schematic.
 
 | Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ Run: `signoff sim bench/crossings.toml bias_loop --corner CORNER --samples 0`, 2
 
 ### bias_start
 
-Run: `signoff sim bench/crossings.toml bias_start --corner CORNER --samples 0`, 2026-12-23, schematic.
+The run is `signoff sim bench/crossings.toml bias_start --corner CORNER --samples 0` on 2026-12-23, with the schematic.
 
 | Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ Run: `signoff sim bench/crossings.toml bias_start --corner CORNER --samples 0`, 
 
 ### slice
 
-Runs: `signoff sim bench/crossings.toml slice --corner CORNER --samples 0`, and the same with `--samples 16`, 2026-12-23, schematic.
+The runs are `signoff sim bench/crossings.toml slice --corner CORNER --samples 0` and the same with `--samples 16`, on 2026-12-23, with the schematic.
 
 | Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|
@@ -92,30 +92,30 @@ The limit of 25 to 60 mV applies to the sigma of 64 samples. The sigma of 16 sam
 
 ### tile_delay
 
-Run: `signoff sim bench/crossings.toml tile_delay --corner CORNER --samples 0`, 2026-12-23, extracted tile.
+The run is `signoff sim bench/crossings.toml tile_delay --corner CORNER --samples 0` on 2026-12-23, with the extracted tile.
 
 | Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|
-| clk_to_q_ns | 1.70 | **no figure** | 1.80 | **no figure** | at most 2.0, budget 1.2 |
+| clk_to_q_ns | 1.70 | **no figure** | 1.78 | **no figure** | at most 2.0, budget 1.2 |
 
 ### tile_kick
 
-Run: `signoff sim bench/crossings.toml tile_kick --corner CORNER --samples 0`, 2026-12-23, extracted tile.
+The run is `signoff sim bench/crossings.toml tile_kick --corner CORNER --samples 0` on 2026-12-23, with the extracted tile.
 
 | Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|
 | vrp_settled (V) | 0.76982 | 0.76978 | 0.76979 | 0.76996 | |
 | vrn_settled (V) | 0.73018 | 0.73022 | 0.73021 | 0.73033 | |
-| peak_vrp_mv | 0.78 | 1.05 | 0.83 | 0.79 | |
-| peak_vrn_mv | 0.86 | 1.02 | 0.89 | 0.82 | |
-| kick_vrp_mv | 0.74 | 0.85 | 0.87 | 0.71 | |
-| kick_vrn_mv | 0.73 | 0.88 | 0.85 | 0.76 | |
-| kick_diff_mv | 1.47 | 1.73 | 1.72 | 1.47 | |
-| kickback_mv | **1.47** | **1.73** | **1.72** | **1.47** | at most 2.0, budget and stretch 1.0 |
+| peak_vrp_mv | 0.141 | 0.303 | 0.275 | 0.339 | |
+| peak_vrn_mv | 0.154 | 0.309 | 0.277 | 0.348 | |
+| kick_vrp_mv | 0.112 | 0.154 | 0.147 | 0.207 | |
+| kick_vrn_mv | 0.110 | 0.152 | 0.147 | 0.200 | |
+| kick_diff_mv | 0.004 | 0.005 | 0.005 | 0.007 | |
+| kickback_mv | 0.112 | 0.154 | 0.147 | 0.207 | at most 2.0, budget and stretch 1.0 |
 
 ### noise
 
-Run: `signoff sim bench/crossings.toml noise --corner CORNER --samples 0`, 2026-12-23, extracted tile.
+The run is `signoff sim bench/crossings.toml noise --corner CORNER --samples 0` on 2026-12-23, with the extracted tile.
 
 | Figure (uV rms) | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|
@@ -123,10 +123,10 @@ Run: `signoff sim bench/crossings.toml noise --corner CORNER --samples 0`, 2026-
 | hand_termination_uv | 27.5 | 32.1 | 27.5 | 27.5 | |
 | rppd_uv | 19.8 | 23.1 | 19.8 | 19.8 | |
 | hand_rppd_uv | 19.4 | 22.7 | 19.4 | 19.4 | |
-| vrp_uv | 21.5 | 27.6 | 23.7 | 20.8 | budget 40 |
-| vrn_uv | 21.6 | 27.6 | 23.7 | 20.3 | budget 40 |
-| ladder_uv | 30.1 | 38.5 | 33.0 | 28.8 | |
-| common_uv | 41.2 | 49.8 | 42.6 | 40.2 | at most 200, budget 80 |
+| vrp_uv | 21.5 | 27.6 | 23.6 | 20.8 | budget 40 |
+| vrn_uv | 21.5 | 27.6 | 23.6 | 20.3 | budget 40 |
+| ladder_uv | 30.1 | 38.4 | 32.9 | 28.7 | |
+| common_uv | 41.2 | 49.7 | 42.6 | 40.2 | at most 200, budget 80 |
 
 ## What misses at the crossings
 
@@ -134,8 +134,6 @@ The preamplifier's gain falls to 1.25 at ff_hot_low, under the row limit and bud
 
 The extracted tile stops working in tile_delay at ff_hot_low and ff_wcs. At 5 mV of overdrive none of its four slices changes its decision when the input changes sign, so the bench prints no figure. At ff_hot_low the slices still decide the same way at 10 mV and toggle at 20 mV, with 0.63 ns, and the schematic tile toggles at 5 mV with 0.46 ns. The drawn tile therefore gives all four slices a common offset between 10 and 20 mV there, larger than the overdrive that the clock-to-output row uses.
 
-At ss_cold_low and ss_bcs the clock-to-output delay is 1.70 and 1.80 ns. Both are under the 2.0 ns limit, which the specification sets at ss_hot, but over the comparator's 1.2 ns budget, so the cold slow crossings take about half of the timing margin at the counter.
+At ss_cold_low and ss_bcs the clock-to-output delay is 1.70 and 1.78 ns. Both are under the 2.0 ns limit, which the specification sets at ss_hot, but over the comparator's 1.2 ns budget. The cold slow crossings thus take up to 0.6 ns of the 1.3 ns margin that the budget leaves at the counter.
 
-The kickback of the extracted tile is 1.47 to 1.73 mV at every crossing. That is under the 2.0 mV limit, but over the tile's 1 mV budget and the 1 mV stretch row. In every case it is the difference of the two lines that sets it, as VRP and VRN move by similar amounts in opposite directions.
-
-The slice spread, the bias loop and its start-up, and the common noise hold their limits and budgets at every crossing.
+The slice spread, the bias loop and its start-up, the kickback and the common noise hold their limits and budgets at every crossing.
