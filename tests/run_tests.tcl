@@ -40,6 +40,20 @@ proc record {name ok detail} {
     }
 }
 
+# compare printed figures with expected values and tolerances
+proc record_figures {name figures expected} {
+    set problems {}
+    dict for {figure want} $expected {
+        lassign $want value tolerance
+        if {![dict exists $figures $figure]} {
+            lappend problems "$figure missing"
+        } elseif {abs([dict get $figures $figure] - $value) > $tolerance} {
+            lappend problems "$figure = [dict get $figures $figure], expected $value +- $tolerance"
+        }
+    }
+    record $name [expr {[llength $problems] == 0}] [join $problems {; }]
+}
+
 # run the script on one case and compare its figures
 proc measure_case {name mode arguments description expected} {
     global script work
@@ -58,16 +72,7 @@ proc measure_case {name mode arguments description expected} {
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} { dict set figures $figure $value }
     }
-    set problems {}
-    dict for {figure want} $expected {
-        lassign $want value tolerance
-        if {![dict exists $figures $figure]} {
-            lappend problems "$figure missing"
-        } elseif {abs([dict get $figures $figure] - $value) > $tolerance} {
-            lappend problems "$figure = [dict get $figures $figure], expected $value +- $tolerance"
-        }
-    }
-    record $name [expr {[llength $problems] == 0}] [join $problems {; }]
+    record_figures $name $figures $expected
 }
 
 # run every case file

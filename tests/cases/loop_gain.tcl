@@ -29,16 +29,7 @@ proc loop_gain_case {name circuit expected} {
         record $name [expr {$status || !$printed}] "ngspice exited 0 and printed a phase margin"
         return
     }
-    set problems {}
-    dict for {figure want} $expected {
-        lassign $want value tolerance
-        if {![dict exists $figures $figure]} {
-            lappend problems "$figure missing"
-        } elseif {abs([dict get $figures $figure] - $value) > $tolerance} {
-            lappend problems "$figure = [dict get $figures $figure], expected $value +- $tolerance"
-        }
-    }
-    record $name [expr {[llength $problems] == 0}] [join $problems {; }]
+    record_figures $name $figures $expected
 }
 
 # two-pole loop with a known answer
