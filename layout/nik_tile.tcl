@@ -32,11 +32,12 @@ set x_vdd [expr {$x_outer + 1.0}]
 set x_vss [expr {$x_outer + 2.0}]
 set power_width 0.6
 
-# clock lines
-set x_clk 1.0
-set x_clkb -1.0
+# Clock lines. clk and clkb each run as a pair of lines mirrored about the axis, with clkt
+# between them, so that both sides of every differential node see the same clock coupling.
+set x_clk 0.7
+set x_clkb 2.4
 set x_clkt 0.0
-set clock_width 0.4
+set clock_width 0.3
 
 proc um {v} {
     return [format %.3fum [expr {round($v * 200.0) / 200.0}]]
@@ -344,9 +345,15 @@ proc slice {index y0} {
         {m23b pmos 1 0.13 8.4 d qi vdd}
     }
 
-    # Gate band. Reset gates at the clocked columns take a track below the clock, and clk keeps
-    # clear of the latch tracks.
-    set top [band BG$s [expr {$y_n2 + 1.52}] {qb|fp|fn|q|qi outn outp clkb clk}]
+    # Gate band. Reset gates at the clocked columns take a track below the clock. The latch
+    # outputs lie between two vss tracks, so that outn and outp have the same neighbours and
+    # neither sits next to a clock track.
+    set y_g [expr {$y_n2 + 1.52}]
+    band BG$s $y_g {qb|fp|fn|q|qi}
+    band BGL$s [expr {$y_g + $pitch}] {vss}
+    band BG$s [expr {$y_g + 2 * $pitch}] {outn outp}
+    band BGH$s [expr {$y_g + 4 * $pitch}] {vss}
+    set top [band BG$s [expr {$y_g + 5 * $pitch}] {clkb clk}]
     set y_p [expr {$top + 0.75}]
     row ${s}_c $nrow $y_n2 1 BN$s BG$s
     tap p -7.2 [expr {$y_n2 + 0.25}]
@@ -379,8 +386,8 @@ proc slice {index y0} {
         via via3 $x_line $y_pin
     }
 
-    # Links between bands. q and qb cross the axis once each in the upper band, and no link
-    # runs beside a Metal5 clock line.
+    # Links between bands. q and qb cross the axis once each in the upper band. Each clkb line
+    # runs midway between the latch output link and the first-stage link on its side.
     link outp 1.8 [list BN$s BG$s BP$s]
     link outn -1.8 [list BN$s BG$s BP$s]
     link fn 3.0 [list BN$s BG$s BP$s]
@@ -392,6 +399,11 @@ proc slice {index y0} {
     link qi 6.6 [list BN$s BG$s BP$s]
     link d 7.8 [list BN$s BP$s]
 
+    # gate band shields to the vss track below
+    foreach x {-9.0 9.0} {
+        link vss $x [list BN$s BGL$s BGH$s]
+    }
+
     # tile lines onto the tracks
     drop4 B0$s vip $x_vip
     drop4 B0$s vin $x_vin
@@ -399,9 +411,11 @@ proc slice {index y0} {
     drop4 B0$s ntail $x_ntail
     drop4 B0$s $vref_left [expr {$group_b ? $x_vrp_left : $x_vrn_left}]
     drop4 B0$s $vref_right [expr {$group_b ? $x_vrn_right : $x_vrp_right}]
-    drop5 B1$s clk $x_clk
-    drop5 BG$s clk $x_clk
-    drop5 BG$s clkb $x_clkb
+    foreach sign {-1 1} {
+        drop5 B1$s clk [expr {$sign * $x_clk}]
+        drop5 BG$s clk [expr {$sign * $x_clk}]
+        drop5 BG$s clkb [expr {$sign * $x_clkb}]
+    }
     foreach band [list B1$s BN$s] {
         to_power $band vss
         drop4 $band vss [expr {-$x_shield}]
@@ -464,10 +478,12 @@ proc clock_driver {y0} {
     # links and clock lines
     link a -3.4 {Bn Bg Bp}
     link b 3.4 {Bn Bp}
-    link clk $x_clk {Bn Bp}
-    link clkb $x_clkb {Bn Bp}
-    via via4 $x_clk $::track_y(Bp,clk)
-    via via4 $x_clkb $::track_y(Bp,clkb)
+    foreach sign {-1 1} {
+        foreach net {clk clkb} x [list $x_clk $x_clkb] {
+            link $net [expr {$sign * $x}] {Bn Bp}
+            via via4 [expr {$sign * $x}] $::track_y(Bp,$net)
+        }
+    }
     drop5 Bg clki $x_clkt
     set ::y_clki $::track_y(Bg,clki)
     return [expr {$top + 0.5}]
@@ -524,8 +540,10 @@ foreach x [list $x_vrn_left $x_vrp_right] {
 foreach x [list $x_vip $x_vin] {
     vwire metal4 $x 0 $y_slices_top
 }
-vwire metal5 $x_clk 0.5 $y_slices_top $clock_width
-vwire metal5 $x_clkb 0.5 $y_slices_top $clock_width
+foreach x [list $x_clk $x_clkb] {
+    vwire metal5 [expr {-$x}] 0.5 $y_slices_top $clock_width
+    vwire metal5 $x 0.5 $y_slices_top $clock_width
+}
 vwire metal5 $x_clkt 0 [expr {$y_clki + 0.25}] $clock_width
 
 # reference capacitors, top plates reached through Metal5 islands and TopMetal1
