@@ -36,7 +36,7 @@ Each run is one `signoff sim bench/crossings.toml BENCH --corner CORNER --sample
 
 ## Results
 
-Every figure below comes from `make -j3 crossings` on 2026-12-23, of the sources as committed with this page. In tile_delay, tile_kick and noise the tile is the netlist extracted from its layout, as the layout key in both configurations sets it. All other blocks are schematics, in these benches and in the others. Mismatch is off except in the 16-sample slice runs, which use signoff's fixed seeds. The tables leave out the intermediate measures that a bench prints on its way, such as edge times and bisection points, which stay in the run logs.
+Every figure below comes from the runs that `make -j3 crossings` makes, each run on 2026-12-23 with the sources that this page is committed with. In tile_delay, tile_kick and noise the tile is the netlist extracted from its layout, as the layout key in both configurations sets it. All other blocks are schematics, in these benches and in the others. Mismatch is off except in the 16-sample slice runs, which use signoff's fixed seeds. The tables leave out the intermediate measures that a bench prints on its way, such as edge times and bisection points, which stay in the run logs.
 
 A limit comes from the Nikspread specification limits or from a row of the sign-off configuration. A budget comes from Nikspread architecture, section Blocks and budgets.
 
@@ -48,7 +48,7 @@ The run is `signoff sim bench/crossings.toml preamp --corner CORNER --samples 0`
 |---|---|---|---|---|---|
 | preamp_gain | 2.45 | **1.25** | 1.83 | 2.49 | 1.5 to 3 |
 | gain_ratio | 1 | 1 | 1 | 1 | |
-| bandwidth_mhz | 461 | 768 | 632 | 424 | at least 300 |
+| bandwidth_mhz | 461 | 767 | 631 | 423 | at least 300 |
 | current_shift_pct | 1.62 | 1.26 | 4.53 | 0.60 | at most 10 |
 | gain_shift_pct | 3.15 | 1.48 | 3.72 | 2.42 | at most 10 |
 | ratio_shift_pct | 0 | 0 | 0 | 0 | at most 5 |
@@ -82,13 +82,13 @@ The runs are `signoff sim bench/crossings.toml slice --corner CORNER --samples 0
 
 | Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|
-| offset_mv, no mismatch | -0.39 | 1.17 | -0.39 | -2.73 | |
+| offset_mv, no mismatch | -0.39 | -0.39 | -0.39 | -0.39 | |
 | repeat_shift_uv, no mismatch | 0 | 0 | 0 | 0 | at most 1 in the bench |
-| offset_mv, sigma of 16 samples | 40.7 | 49.9 | 43.1 | 41.0 | 25 to 60, budget 32 to 50 |
-| offset_mv, range of 16 samples | -73.8 to 57.4 | -91.8 to 93.4 | -79.3 to 63.7 | -74.6 to 60.5 | |
+| offset_mv, sigma of 16 samples | 40.7 | 50.2 | 43.2 | 41.2 | 25 to 60, budget 32 to 50 |
+| offset_mv, range of 16 samples | -73.8 to 57.4 | -94.1 to 92.6 | -79.3 to 64.5 | -75.4 to 59.8 | |
 | repeat_shift_uv, largest of 16 samples | 0.5 | 0.0 | 0.4 | 0.5 | at most 1 in the bench |
 
-The limit of 25 to 60 mV applies to the sigma of 64 samples. The sigma of 16 samples is uncertain by about 18 %, so 49.9 mV at ff_hot_low says only that the spread there lies near the top of the 32 to 50 mV budget.
+The limit of 25 to 60 mV applies to the sigma of 64 samples. The sigma of 16 samples is uncertain by about 18 %, so 50.2 mV at ff_hot_low says only that the spread there lies near the top of the 32 to 50 mV budget, where the preamplifier gain is lowest. The bisection stops at 0.78 mV, so the nominal threshold reads -0.39 mV wherever it lies within 0.78 mV of zero.
 
 ### tile_delay
 
@@ -96,7 +96,7 @@ The run is `signoff sim bench/crossings.toml tile_delay --corner CORNER --sample
 
 | Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|
-| clk_to_q_ns | 1.70 | **no figure** | 1.78 | **no figure** | at most 2.0, budget 1.2 |
+| clk_to_q_ns | **1.80** | 0.72 | **1.27** | 0.43 | at most 2.0, budget 1.2 |
 
 ### tile_kick
 
@@ -104,14 +104,14 @@ The run is `signoff sim bench/crossings.toml tile_kick --corner CORNER --samples
 
 | Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|
-| vrp_settled (V) | 0.76982 | 0.76978 | 0.76979 | 0.76996 | |
-| vrn_settled (V) | 0.73018 | 0.73022 | 0.73021 | 0.73033 | |
-| peak_vrp_mv | 0.141 | 0.303 | 0.275 | 0.339 | |
-| peak_vrn_mv | 0.154 | 0.309 | 0.277 | 0.348 | |
-| kick_vrp_mv | 0.112 | 0.154 | 0.147 | 0.207 | |
-| kick_vrn_mv | 0.110 | 0.152 | 0.147 | 0.200 | |
-| kick_diff_mv | 0.004 | 0.005 | 0.005 | 0.007 | |
-| kickback_mv | 0.112 | 0.154 | 0.147 | 0.207 | at most 2.0, budget and stretch 1.0 |
+| vrp_settled (V) | 0.76982 | 0.76978 | 0.76979 | 0.76993 | |
+| vrn_settled (V) | 0.73018 | 0.73022 | 0.73021 | 0.73029 | |
+| peak_vrp_mv | 0.176 | 0.339 | 0.269 | 0.332 | |
+| peak_vrn_mv | 0.188 | 0.344 | 0.269 | 0.340 | |
+| kick_vrp_mv | 0.133 | 0.182 | 0.120 | 0.186 | |
+| kick_vrn_mv | 0.131 | 0.179 | 0.119 | 0.177 | |
+| kick_diff_mv | 0.005 | 0.006 | 0.004 | 0.009 | |
+| kickback_mv | 0.133 | 0.182 | 0.120 | 0.186 | at most 2.0, budget and stretch 1.0 |
 
 ### noise
 
@@ -123,17 +123,17 @@ The run is `signoff sim bench/crossings.toml noise --corner CORNER --samples 0` 
 | hand_termination_uv | 27.5 | 32.1 | 27.5 | 27.5 | |
 | rppd_uv | 19.8 | 23.1 | 19.8 | 19.8 | |
 | hand_rppd_uv | 19.4 | 22.7 | 19.4 | 19.4 | |
-| vrp_uv | 21.5 | 27.6 | 23.6 | 20.8 | budget 40 |
-| vrn_uv | 21.5 | 27.6 | 23.6 | 20.3 | budget 40 |
+| vrp_uv | 21.5 | 27.5 | 23.6 | 20.8 | budget 40 |
+| vrn_uv | 21.5 | 27.5 | 23.6 | 20.3 | budget 40 |
 | ladder_uv | 30.1 | 38.4 | 32.9 | 28.7 | |
-| common_uv | 41.2 | 49.7 | 42.6 | 40.2 | at most 200, budget 80 |
+| common_uv | 41.1 | 49.7 | 42.5 | 40.1 | at most 200, budget 80 |
 
 ## What misses at the crossings
 
-The preamplifier's gain falls to 1.25 at ff_hot_low, under the row limit and budget of 1.5. Its load resistors are at their low corner and lower still at 100 C, while the input pair's transconductance at its fixed current falls with temperature. Every other preamplifier and bias figure holds at every crossing.
+The preamplifier's gain falls to 1.25 at ff_hot_low, under the row limit and budget of 1.5. Its load resistors are at their low corner and lower still at 100 C, while the input pair's transconductance at its fixed current falls with temperature. The gain follows the drop across the loads, which spans about 2:1 over the resistor corners and the temperature range, as wide as the budget itself. The miss stays listed in the pending list. Every other preamplifier and bias figure holds at every crossing.
 
-The extracted tile stops working in tile_delay at ff_hot_low and ff_wcs. At 5 mV of overdrive none of its four slices changes its decision when the input changes sign, so the bench prints no figure. At ff_hot_low the slices still decide the same way at 10 mV and toggle at 20 mV, with 0.63 ns, and the schematic tile toggles at 5 mV with 0.46 ns. The drawn tile therefore gives all four slices a common offset between 10 and 20 mV there, larger than the overdrive that the clock-to-output row uses.
+At ss_cold_low and ss_bcs the clock-to-output delay is 1.80 and 1.27 ns. Both are under the 2.0 ns limit, which the specification sets at ss_hot, but over the comparator's 1.2 ns budget. The preamplifier output rests lowest where the load resistors are high and the transistors slow and cold, so the comparator's first stage starts with the least gate drive there. The miss stays listed, and the row `tile_toggle` holds the delay under 2.0 ns at the four locked corners.
 
-At ss_cold_low and ss_bcs the clock-to-output delay is 1.70 and 1.78 ns. Both are under the 2.0 ns limit, which the specification sets at ss_hot, but over the comparator's 1.2 ns budget. The cold slow crossings thus take up to 0.6 ns of the 1.3 ns margin that the budget leaves at the counter.
+A first drawing of the tile coupled clk and clkb unequally into the two sides of every differential node. It gave every slice a common offset of 10 to 20 mV, so that at ff_hot_low and ff_wcs no slice followed the 5 mV input of tile_delay. The clock lines were then drawn as pairs mirrored about the slice axis, and every crossing now gives a delay.
 
 The slice spread, the bias loop and its start-up, the kickback and the common noise hold their limits and budgets at every crossing.
