@@ -2,8 +2,8 @@
 
 * The slice is simulated as schematic here, so the capacitance that the extraction of the drawn
 * tile finds on each of its nets (summed to ground) is put back beside it.
-cx_outp outp 0 3.07f
-cx_outn outn 0 3.03f
+cx_outp outp 0 3.05f
+cx_outn outn 0 3.01f
 cx_si xpre.si 0 2.91f
 cx_sr xpre.sr 0 4.17f
 cx_fn xcmp.fn 0 3.67f

@@ -1,6 +1,6 @@
 # Nikspread tile layout
 
-set rhigh_length 18.4
+set rhigh_length 16.6
 
 set root [pwd]
 set gds_path $root/build/layout/nik_tile.gds
