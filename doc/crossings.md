@@ -36,7 +36,7 @@ Each run is one `signoff sim bench/crossings.toml BENCH --corner CORNER --sample
 
 ## Results
 
-Every figure below comes from the runs that `make -j3 crossings` makes, each run on 2026-12-23 with the sources that this page is committed with. In tile_delay, tile_kick and noise the tile is the netlist extracted from its layout, as the layout key in both configurations sets it. All other blocks are schematics, in these benches and in the others. Mismatch is off except in the 16-sample slice runs, which use signoff's fixed seeds. The tables leave out the intermediate measures that a bench prints on its way, such as edge times and bisection points, which stay in the run logs.
+Every figure below comes from the runs that `make -j3 crossings` makes, each run on 2026-12-23 with the sources that this page is committed with, except the tile_kick and noise runs and the 16-sample slice runs. Those were made with preamplifier loads of 18.4 um instead of 16.6 um and were not repeated. In tile_delay, tile_kick and noise the tile is the netlist extracted from its layout, as the layout key in both configurations sets it. All other blocks are schematics, in these benches and in the others. Mismatch is off except in the 16-sample slice runs, which use signoff's fixed seeds. The tables leave out the intermediate measures that a bench prints on its way, such as edge times and bisection points, which stay in the run logs.
 
 A limit comes from the Nikspread specification limits or from a row of the sign-off configuration. A budget comes from Nikspread architecture, section Blocks and budgets.
 
@@ -46,11 +46,11 @@ The run is `signoff sim bench/crossings.toml preamp --corner CORNER --samples 0`
 
 | Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|
-| preamp_gain | 2.45 | **1.25** | 1.83 | 2.49 | 1.5 to 3 |
+| preamp_gain | 2.34 | **1.16** | 1.70 | 2.36 | 1.5 to 3 |
 | gain_ratio | 1 | 1 | 1 | 1 | |
-| bandwidth_mhz | 461 | 767 | 631 | 423 | at least 300 |
-| current_shift_pct | 1.62 | 1.26 | 4.53 | 0.60 | at most 10 |
-| gain_shift_pct | 3.15 | 1.48 | 3.72 | 2.42 | at most 10 |
+| bandwidth_mhz | 490 | 846 | 694 | 457 | at least 300 |
+| current_shift_pct | 2.40 | 1.26 | 4.90 | 0.60 | at most 10 |
+| gain_shift_pct | 3.12 | 1.37 | 3.90 | 2.21 | at most 10 |
 | ratio_shift_pct | 0 | 0 | 0 | 0 | at most 5 |
 
 ### bias_loop
@@ -62,8 +62,8 @@ The run is `signoff sim bench/crossings.toml bias_loop --corner CORNER --samples
 | tail_gate (V) | 0.409 | 0.254 | 0.409 | 0.303 | |
 | replica_source (V) | 0.072 | 0.181 | 0.072 | 0.172 | |
 | loop_gain_db | 29.6 | 28.6 | 29.6 | 41.2 | at least 26 |
-| unity_mhz | 22.2 | 38.9 | 23.5 | 48.9 | |
-| phase_margin_deg | 90.1 | 90.1 | 90.0 | 88.3 | at least 60 |
+| unity_mhz | 22.4 | 39.0 | 23.6 | 49.1 | |
+| phase_margin_deg | 90.1 | 90.1 | 90.0 | 88.2 | at least 60 |
 
 ### bias_start
 
@@ -71,18 +71,18 @@ The run is `signoff sim bench/crossings.toml bias_start --corner CORNER --sample
 
 | Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|
-| steady_ua | 7.08 | 7.31 | 7.37 | 7.20 | |
+| steady_ua | 7.16 | 7.32 | 7.41 | 7.21 | |
 | ibias_settle_ns | 996 | 994 | 997 | 993 | at most 2000 |
-| supply_settle_ns | 966 | 904 | 961 | 887 | at most 2000 |
-| start_error_pct | 0.00001 | 0.00001 | 0.00003 | 0.00006 | at most 1 |
+| supply_settle_ns | 964 | 904 | 960 | 884 | at most 2000 |
+| start_error_pct | 0.00006 | 0.00004 | 0.00001 | 0.00001 | at most 1 |
 
 ### slice
 
-The runs are `signoff sim bench/crossings.toml slice --corner CORNER --samples 0` and the same with `--samples 16`, on 2026-12-23, with the schematic.
+The runs are `signoff sim bench/crossings.toml slice --corner CORNER --samples 0` and the same with `--samples 16`, on 2026-12-23, with the schematic. The 16-sample runs were made with the earlier 18.4 um loads (a tenth more resistance and gain) and were not repeated with the 16.6 um loads.
 
 | Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|
-| offset_mv, no mismatch | -0.39 | -0.39 | -0.39 | -0.39 | |
+| offset_mv, no mismatch | -0.39 | -0.39 | -0.39 | 0.39 | |
 | repeat_shift_uv, no mismatch | 0 | 0 | 0 | 0 | at most 1 in the bench |
 | offset_mv, sigma of 16 samples | 40.7 | 50.2 | 43.2 | 41.2 | 25 to 60, budget 32 to 50 |
 | offset_mv, range of 16 samples | -73.8 to 57.4 | -94.1 to 92.6 | -79.3 to 64.5 | -75.4 to 59.8 | |
@@ -96,7 +96,7 @@ The run is `signoff sim bench/crossings.toml tile_delay --corner CORNER --sample
 
 | Figure | ss_cold_low | ff_hot_low | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|
-| clk_to_q_ns | **1.80** | 0.72 | **1.27** | 0.43 | at most 2.0, budget 1.2 |
+| clk_to_q_ns | **1.31** | 0.72 | **1.33** | 0.44 | at most 2.0, budget 1.2 |
 
 ### tile_kick
 
@@ -130,9 +130,9 @@ The run is `signoff sim bench/crossings.toml noise --corner CORNER --samples 0` 
 
 ## What misses at the crossings
 
-The preamplifier's gain falls to 1.25 at ff_hot_low, under the row limit and budget of 1.5. Its load resistors are at their low corner and lower still at 100 C, while the input pair's transconductance at its fixed current falls with temperature. The gain follows the drop across the loads, which spans about 2:1 over the resistor corners and the temperature range, as wide as the budget itself. The miss stays listed in the pending list. Every other preamplifier and bias figure holds at every crossing.
+The preamplifier's gain falls to 1.16 at ff_hot_low, under the row limit and budget of 1.5. Its load resistors are at their low corner and lower still at 100 C, while the input pair's transconductance at its fixed current falls with temperature. The gain follows the drop across the loads, which spans about 2:1 over the resistor corners and the temperature range, as wide as the budget itself. The miss stays listed in the pending list. Every other preamplifier and bias figure holds at every crossing.
 
-At ss_cold_low and ss_bcs the clock-to-output delay is 1.80 and 1.27 ns. Both are under the 2.0 ns limit, which the specification sets at ss_hot, but over the comparator's 1.2 ns budget. The preamplifier output rests lowest where the load resistors are high and the transistors slow and cold, so the comparator's first stage starts with the least gate drive there. The miss stays listed, and the row `tile_toggle` holds the delay under 2.0 ns at the four locked corners.
+At ss_cold_low and ss_bcs the clock-to-output delay is 1.31 and 1.33 ns. Both are under the 2.0 ns limit, which the specification sets at ss_hot, but over the comparator's 1.2 ns budget. The preamplifier output rests lowest where the load resistors are high and the transistors slow and cold, so the comparator's first stage starts with the least gate drive there. With loads of 18.4 um the delay at ss_cold_low was 1.80 ns and the whole macro left slices unresolved at ss_cold, so the loads were shortened to 16.6 um, which lifts the preamplifier output there from 0.52 to 0.57 V. The miss of the budget stays listed, and the row `tile_toggle` holds the delay under 2.0 ns at the four locked corners.
 
 A first drawing of the tile coupled clk and clkb unequally into the two sides of every differential node. It gave every slice a common offset of 10 to 20 mV, so that at ff_hot_low and ff_wcs no slice followed the 5 mV input of tile_delay. The clock lines were then drawn as pairs mirrored about the slice axis, and every crossing now gives a delay.
 

@@ -1,0 +1,10 @@
+# Unresolved slices at ss_cold with the drawn tile
+
+## Symptom
+With the mirrored-clock tile and preamplifier loads of 18.4 um, macro_dc at ss_cold left 164 and 241 slice-cycles unresolved over the two seeds (`signoff sim signoff/nikspread.toml macro_dc --corner ss_cold`, extracted tile), where none is allowed. The mean counts were still monotonic and the setup margin at the counter was 0.23 ns. The failing slices were those whose threshold lay within a few millivolts of a level, at every cycle of that level.
+
+## Cause
+Waveforms of a failing slice showed both latch outputs held near 0.08 V for 1.5 ns after the clock edge, and the winner reaching only 0.43 V when the clock fell. The preamplifier output rested at 0.52 V at ss, 1.08 V and 0 C, near the threshold of the comparator's input pair, so the first stage discharged its outputs slowly and the reset devices kept pulling the latch outputs down against the latch.
+
+## Fix
+The preamplifier loads were shortened from 18.4 to 16.6 um, which lifts their output to 0.57 V at ss_cold. The tile's clock-to-output delay at ss_cold fell from 1.80 to 1.31 ns, and the gain at ff_cold still holds 1.54 over the row's eight samples. The loads could not be shortened further, because the gain follows the drop across them and the same 1.5 floor binds at ff_cold.
