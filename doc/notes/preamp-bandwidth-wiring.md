@@ -8,3 +8,4 @@ The first cut had 115 kohm loads and 3 uA per tail. Its output pole was set by a
 
 ## Fix
 The loads were halved to about 57 kohm (rhigh 0.5 by 18.4 um) and the tail current raised to 7 uA (IBIAS 112 uA into the replica). The output common mode stays where it was, the gain stays between 1.5 and 3, and the bandwidth at ss_cold came back above 340 MHz with the first extraction's loads. The preamplifiers take about 1.1 mW at typical. The rows `preamp_bandwidth` and `preamp_gain` now hold this at every corner.
+The loads were later shortened again, to 16.6 um, to lift the output at ss, 1.08 V and 0 C (see the note on unresolved slices at ss_cold).
