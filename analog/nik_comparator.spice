@@ -3,10 +3,11 @@
 .subckt nik_comparator inp inn clk clkb d vdd vss
 
 * first stage, integrates while clk is high
-* Sized with the drawn tile's wiring on every node, to keep the decision within 1.2 ns at
-* ss, 1.08 V and 100 C where the preamplifier output sits near 0.63 V.
-xm1 fn inp ft vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm2 fp inn ft vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Sized with the drawn tile's wiring on every node. The input pair is wide because the
+* preamplifier output rests near 0.57 V at ss, 1.08 V and 0 C, close to its threshold, and a
+* narrower pair releases the latch too late for a slice at its threshold to resolve.
+xm1 fn inp ft vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm2 fp inn ft vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm3 ft clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm4 fn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm5 fp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

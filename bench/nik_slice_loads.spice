@@ -2,12 +2,12 @@
 
 * The slice is simulated as schematic here, so the capacitance that the extraction of the drawn
 * tile finds on each of its nets (summed to ground) is put back beside it.
-cx_outp outp 0 3.05f
-cx_outn outn 0 3.01f
+cx_outp outp 0 3.07f
+cx_outn outn 0 3.03f
 cx_si xpre.si 0 2.91f
 cx_sr xpre.sr 0 4.17f
-cx_fn xcmp.fn 0 3.67f
-cx_fp xcmp.fp 0 3.67f
+cx_fn xcmp.fn 0 3.66f
+cx_fp xcmp.fp 0 3.66f
 cx_ft xcmp.ft 0 2.42f
 cx_lt xcmp.lt 0 2.80f
 cx_coutp xcmp.outp 0 6.01f

@@ -106,6 +106,8 @@ whole macro and of the revised plan added L1 to L7 and M1 to M5.
        ``bias_loop_gain`` (bias_loop bench), ``bias_start_ibias``,
        ``bias_start_supply`` and ``bias_start_final`` (bias_start bench),
        each at every corner. Planted fault ``bias_half_replica``.
+       ``preamp_ratio_cm`` is unmet at ss_cold since the tail current was
+       raised to 7 uA (see the note on the gain ratio at ss_cold).
    * - L2
      - A scratch AC deck gave 299 MHz of preamplifier bandwidth at ss_cold
        against the 300 MHz budget, and no project bench measured it.

@@ -301,9 +301,9 @@ proc slice {index y0} {
 
     # first stage, gates down; its input gates stay between the preamplifier pins
     set first {
-        {m2 nmos 1 0.13 -1.2 fp outn ft}
+        {m2 nmos 2 0.13 -1.2 fp outn ft}
         {m3 nmos 2 0.13 0.0 ft clk vss}
-        {m1 nmos 1 0.13 1.2 ft outp fn}
+        {m1 nmos 2 0.13 1.2 ft outp fn}
     }
 
     # Lower band: first-stage drains below, latch nMOS drains above. The first-stage nets take

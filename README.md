@@ -18,35 +18,51 @@ Sixty-four slices compare the differential input with a shared reference. Their 
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no layout extracted yet), made by one `signoff run signoff/nikspread.toml` on 2026-12-22 of the sources as committed with this table. Mismatch rows use the fixed seeds of the sign-off configuration.
+Every figure below is from one `.ci/run` on a clean clone of commit d674eaf on 2026-12-23, which ran `signoff run` on both configurations. The four-slice tile is the netlist that signoff extracts from its drawn layout (capacitance only) in every bench that uses the tile: macro_dc, macro_tone, tile_delay, tile_kick and noise. The slice and preamp benches simulate one slice as schematic, with the capacitance that the extraction finds on each of its nets put beside it. The bias, ladder, input network and clock are schematic. Mismatch rows use the fixed seeds of the sign-off configuration.
 
-| Row | Specification | Result | Corners | Bench |
+That run does not sign off. Two rows fail: `macro_resolved` at ss_cold, where one slice whose threshold lies at a DC level stays unresolved for 9 slice-cycles in seed 2, and the project's own row `preamp_ratio_cm` at ss_cold. The later commit that doubles the comparator's input pair was run only at single benches, as the table says.
+
+| Row | Limit | Result | Corners | Bench |
 |---|---|---|---|---|
-| slice_sigma | 25 to 60 mV | 44.9 mV (ss_cold) to 51.5 mV (ff_cold) | all four, 64 samples each | slice |
-| macro_monotonic | smallest rise at least 0 counts | 2 counts (ss_hot, seed 1) to 7 counts | all four, two seeds | macro_dc |
-| macro_resolved | 0 slice-cycles | 0 in every run | all four, two seeds | macro_dc |
-| tone_amplitude | 18 to 36 counts | 22.2 and 25.4 counts | tt, two seeds | macro_tone |
-| tone_residual | at most 6 counts | 1.53 and 1.56 counts | tt, two seeds | macro_tone |
-| analog_power | at most 20 mW | 1.34 mW | tt, two seeds | macro_tone |
-| clock_to_output | at most 2.0 ns at ss_hot | 0.864 ns | ss_hot | tile_delay |
-| kickback | at most 2 mV (stretch 1 mV) | 0.009 to 0.013 mV | all four | tile_kick |
-| common_noise | at most 200 uV rms | 42.2 to 49.5 uV rms, estimate from .noise | all four | noise |
+| slice_sigma | 25 to 60 mV | 45.4 to 56.2 mV (ff_cold) | all four, 64 samples each | slice |
+| macro_monotonic | smallest rise at least 0 counts | 2 counts (ss_hot, seed 1) to 5 counts | all four, two seeds | macro_dc |
+| macro_resolved | 0 slice-cycles | 0 in seven runs, **9 at ss_cold, seed 2 (unmet)** | all four, two seeds | macro_dc |
+| tone_amplitude | 18 to 36 counts | 26.9 and 27.5 counts | tt, two seeds | macro_tone |
+| tone_residual | at most 6 counts | 1.67 and 2.10 counts | tt, two seeds | macro_tone |
+| analog_power | at most 20 mW | 2.92 mW | tt, two seeds | macro_tone |
+| clock_to_output | at most 2.0 ns at ss_hot | 1.18 ns | ss_hot | tile_delay |
+| kickback | at most 2 mV (stretch 1 mV) | 0.10 to 0.28 mV | all four | tile_kick |
+| tile_kickback | at most 2 mV, tile alone | met at all four corners (`signoff/nikspread_tile.toml`, SIGNOFF PASS) | all four | tile_kick |
+| common_noise | at most 200 uV rms | 41.1 to 48.2 uV rms, estimate from .noise | all four | noise |
+| preamp_bandwidth | at least 300 MHz | 464 to 669 MHz | all four, 8 samples | preamp |
+| preamp_gain | 1.5 to 3 | 1.54 (ff_cold) to 2.41 | all four, 8 samples | preamp |
+| preamp_current_cm | at most 10 % | 9.9 % (ss_cold) | all four, 8 samples | preamp |
+| preamp_gain_cm | at most 10 % | 7.2 % (ss_cold) | all four, 8 samples | preamp |
+| preamp_ratio_cm | at most 5 % | **8.4 % at ss_cold, 4 of 8 samples over (unmet)** | all four, 8 samples | preamp |
+| bias_phase_margin | at least 60 deg | 88.1 to 90.1 deg | all four | bias_loop |
+| bias_loop_gain | at least 26 dB | 29.4 to 41.2 dB | all four | bias_loop |
+| bias_start_ibias | at most 2000 ns | 993 to 997 ns | all four | bias_start |
+| bias_start_supply | at most 2000 ns | 875 to 964 ns | all four | bias_start |
+| bias_start_final | at most 1 % | under 0.0001 % | all four | bias_start |
+| tile_toggle | at most 2.0 ns | 0.46 to 1.31 ns (ss_cold) | all four | tile_delay |
 
-The specification sets clock_to_output, kickback and common_noise on the extracted tile. The tile is not drawn yet, so these three figures are from its schematic.
+The drawn tile passes DRC with no error and matches its schematic in LVS (138 devices, 12 ports). It measures 41.6 by 147.5 um and carries 499 fF of extracted wiring. Both planted faults are caught: `bias_half_replica` fails `preamp_gain_cm`, and `tile_reference_swap` fails the tile's LVS.
+
+After that run the comparator's input pair was doubled to 2 um (the note on unresolved slices at ss_cold gives the reason). With it the extracted tile gave 1.20 ns at ss_cold, 1.19 ns at ss_hot, 0.72 ns at tt and 0.46 ns at ff_cold in tile_delay, the preamp bench at ss_cold still missed `preamp_ratio_cm` with 8.4 %, and macro_dc at ss_cold, rerun with both seeds, gave no unresolved slice-cycle and a setup margin of 1.05 to 1.28 ns. The whole of CI was not rerun on that commit, so the other corners of macro_dc are not yet shown with the wider pair.
 
 The benches print further figures that have no row:
 
 | Figure | Bench | Result |
 |---|---|---|
-| setup margin of D at the counter's input register | macro_dc | 1.11 ns (ss_cold, seed 2) to 2.47 ns |
-| preamplifier tail headroom, all gates at 0.69 V, budget at least 50 mV | slice | 10.5 to 57.3 mV at tt, -40.9 to 3.5 mV at ss_hot, -47.6 to -5.3 mV at ss_cold, 67.8 to 115.4 mV at ff_cold (unmet, listed) |
-| mean slice threshold | slice | -11.4 to -9.8 mV over the four corners |
+| setup margin of D at the counter's input register | macro_dc | 0.94 ns (ss_hot, seed 2) to 2.16 ns |
 
-Rows not listed here (the model's agreement, SFDR and third-harmonic reduction, the counter's bench, reset test and flow) are not built yet and stand in `signoff/pending`, with the other open items.
+Rows not listed here (the model's agreement, SFDR and third-harmonic reduction, the counter's bench, reset test and flow) are not built yet and stand in `signoff/pending`, with the other open items. Each block's shortest bench was also run at four crossings of the corners (slow and cold at 1.08 V, fast and hot at 1.08 V, slow transistors with low-corner passives, fast transistors with high-corner passives). The page "Crossings of the corners" tabulates them.
+
+![Drawn tile](doc/nik_tile.png)
 
 ## Running it
 
-You need `signoff`, the project's sign-off tool, on your PATH, with ngspice 45 (with d_cosim), Icarus Verilog, Tcl 8.6 and GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` its last line is SIGNOFF OPEN, which is not a sign-off.
+You need `signoff`, the project's sign-off tool, on your PATH, with ngspice 45 (with d_cosim), Icarus Verilog, Magic 8.3, KLayout's Python module (`$PYTHON_EXE`), Tcl 8.6 and GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` its last line is SIGNOFF OPEN, which is not a sign-off.
 
 Run the whole macro at typical (the main job, two mismatch seeds each of `macro_tone` and `macro_dc`):
 
@@ -60,26 +76,34 @@ Run the tests of the measurement script, which `.ci/run` also calls:
 make test
 ```
 
-`make signoff` runs every bench at every corner and judges each row, and `.ci/run` does the same after the tests and prints `signoff/pending`.
+Draw the tile from its script into `build/layout/nik_tile.gds`, and render its picture:
+
+```
+make layout
+make tile-png
+```
+
+`make signoff` draws the tile, runs every bench at every corner and judges each row in both configurations: `signoff/nikspread.toml` for the macro and `signoff/nikspread_tile.toml` for the drawn tile alone (DRC, LVS and its kickback row). `.ci/run` does the same after the tests and prints `signoff/pending`. `make -j3 crossings` runs each block's shortest bench at the crossings of the corners, outside CI.
 
 ## CPU time
 
-Each bench's runs were timed in the same sign-off run, eight runs at a time on eight cores with one core each, from the start of ngspice to the end of its log. The plan's budget for one run on one core is 10 minutes for a whole-macro deck and 15 seconds for a slice sample.
+Each bench's runs were timed in the same `.ci/run`, on eight cores with one core for each run, from the start of ngspice to the end of its log (and of the post script, where there is one). The whole `.ci/run` took 66 minutes of wall time on 8 cores (`nproc` printed 8), against an aim of about 60. The two macro decks take three quarters of the CPU time, and the extracted tile made each of them about 60 % slower than on the schematic. macro_dc now settles each level for one cycle instead of three, and the slice bench bisects 9 times instead of 12, which kept the run near the aim.
 
 | Bench | Runs | Time per run | Total |
 |---|---|---|---|
-| slice | 256 (64 samples at four corners) | 17 to 28 s, median 20 s | 86 min |
-| macro_dc | 8 (two seeds at four corners) | 18.2 to 21.7 min | 157 min |
-| macro_tone | 2 (two seeds at tt) | 14.9 to 15.4 min | 30 min |
-| tile_delay | 1 (ss_hot) | 33 s | 0.6 min |
-| tile_kick | 4 | 79 to 102 s | 6 min |
-| noise | 4 | under 1 s | under 0.1 min |
-
-The whole run took 45 minutes of wall time. Both whole-macro decks and the slice sample are over their budgets. The whole-macro decks run at reltol=1e-3, because at 1e-4 they did not finish within 30 minutes.
+| macro_dc | 8 (two seeds at four corners) | 22.6 to 26.2 min | 197 min |
+| macro_tone | 2 (two seeds at tt) | 28.8 and 29.4 min | 58 min |
+| slice | 256 (64 samples at four corners) | 17 to 27 s, median 20 s | 86 min |
+| tile_kick | 4, and 4 more on the tile alone | 106 to 185 s | 19 min |
+| preamp | 32 (8 samples at four corners) | 6 to 12 s | 4 min |
+| noise | 4 | 46 to 93 s | 4 min |
+| bias_start | 4 | 52 to 60 s | 4 min |
+| tile_delay | 4 | 47 to 64 s | 4 min |
+| bias_loop | 4 | 2 to 5 s | under 0.5 min |
 
 ## Open items
 
-`signoff/pending` lists every row that is not met or not built, and every part of the macro that does not exist yet: the real-number model with its threshold deck, the trim, the counter's bench and OpenROAD flow, the drawn tile, the datasheet, the crossing runs and the four planted faults. The preamplifier's tail headroom at ss, 1.08 V, 0 C and its bandwidth at ss_cold (299 MHz against 300 MHz) are below their budgets and are listed there too.
+`signoff/pending` lists every row that is not built, and every part of the macro that does not exist yet: the real-number model with its threshold deck, the trim, the counter's bench and OpenROAD flow, the datasheet and two of the four planted faults. It also lists the comparator's delay budget at ss_cold, the preamplifier's gain at the fast, hot crossing, and the measures inside the decks that have no tests of their own yet. The rows `macro_resolved` and `preamp_ratio_cm` are not in that list, so `signoff run signoff/nikspread.toml` fails until they are met again.
 
 ## Blocks
 
