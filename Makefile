@@ -7,7 +7,7 @@ VVP    := build/rtl/nik_counter.vvp
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl test macro signoff clean layout tile-png crossings
+.PHONY: all rtl test macro signoff clean layout tile-png slice-loads crossings
 
 all: rtl
 
@@ -61,6 +61,12 @@ layout:
 	rm -f build/layout/nik_tile.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/nik_tile.tcl
 	$(PYTHON_EXE) -c "$$RHIGH_LAYERS"
+
+# slice wiring loads of the slice and preamp benches, from the tile's extraction
+slice-loads: layout
+	signoff extract signoff/nikspread_tile.toml nik_tile
+	tclsh bench/slice_loads.tcl build/extracted/nik_tile.spice > bench/nik_slice_loads.spice.new
+	mv bench/nik_slice_loads.spice.new bench/nik_slice_loads.spice
 
 # tile layout picture
 tile-png: layout

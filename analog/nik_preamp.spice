@@ -3,16 +3,21 @@
 
 .subckt nik_preamp vip vin vrp vrn outp outn ntail vdd vss
 
-* input pair, 0.039 um2 each so the pair alone spreads the threshold by about 28 mV
-xm1 outn vip si vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm2 outp vin si vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* input pair, 0.078 um2 each so the pair alone spreads the threshold by about 20 mV
+* Twice the first cut's width: at 7 uA the narrower pair needed 0.66 V of gate-source drive at
+* ss, 1.08 V and 0 C, which left its common source at 26 mV with the gates at 0.69 V, and the
+* triode tails of one slice then split by up to 18 %. The wider pair keeps it above 70 mV.
+xm1 outn vip si vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm2 outp vin si vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * reference pair, same size as the input pair so the split scales one to one
-xm3 outp vrp sr vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm4 outn vrn sr vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xm3 outp vrp sr vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xm4 outn vrn sr vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* tails
-* Wide and long so that they stay saturated with under 0.15 V across them at ss and 0 C.
+* tails, on the replica's line
+* At ss and 0 C they work in triode, with 70 to 190 mV across them over 0.75 V +- 60 mV of
+* common mode. The replica in nik_bias sets their gate so that each carries the bias share at
+* the common mode of the ladder midpoint.
 xm5 si ntail vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm6 sr ntail vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

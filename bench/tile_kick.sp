@@ -14,6 +14,7 @@ Nikspread tile kickback on the reference lines
 .param tclk=5n tfirst=10n swing=100m
 .csparam vhalf={vdd/2}
 .csparam tsettled={tfirst-1n}
+.csparam tread={0.9*tclk}
 
 * tile under test
 xtile vip vin vrp vrn ntail clkt d0 d1 d2 d3 vdd 0 nik_tile
@@ -142,6 +143,7 @@ let kick_vrp_mv = 0
 let kick_vrn_mv = 0
 let kick_diff_mv = 0
 let failed = 0
+let above = vector(4)
 let k = 3
 while k <= 40
   let vp = 1e9
@@ -163,6 +165,27 @@ while k <= 40
   if abs(vp - vn) > kick_diff_mv
     let kick_diff_mv = abs(vp - vn)
   end
+
+  * check that every output took this cycle's decision
+  * The input flips every cycle, so before the next sampling instant each output must lie on
+  * the other side of vdd/2 from where the previous decision left it.
+  let tk = -1
+  meas tran tk when v(xtile.clk)=$&vhalf rise=$&k
+  let tdecided = tk + tread
+  foreach s 0 1 2 3
+    let level = 1e9
+    meas tran level find v(d$s) at=$&tdecided
+    if level > 1e6
+      let failed = 1
+    end
+    let side = level gt vhalf
+    if k > 3
+      if side = above[$s]
+        let failed = 1
+      end
+    end
+    let above[$s] = side
+  end
   let k = k + 1
 end
 
@@ -174,18 +197,10 @@ let swing_vrn = abs(dvrn)
 meas tran peak_vrp_mv max swing_vrp from=$&tstart
 meas tran peak_vrn_mv max swing_vrn from=$&tstart
 
-* every output must have toggled on every cycle
-foreach s 0 1 2 3
-  let edges = -1
-  meas tran edges when v(d$s)=$&vhalf cross=38 td=$&tsettled
-  if edges < 0
-    let failed = 1
-  end
-end
 
 * print the worst, or no figure if any measure failed
 if failed > 0
-  echo error: a sampling instant or an output edge was not found
+  echo error: a sampling instant was not found, or an output missed a decision
 else
   let kickback_mv = kick_vrp_mv
   if kick_vrn_mv > kickback_mv

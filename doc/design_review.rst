@@ -22,7 +22,9 @@ whole macro and of the revised plan added L1 to L7 and M1 to M5.
        slice then spreads by 56 to 58 mV, 2 mV from the 60 mV limit.
      - serious
      - Devices of about 0.04 um2 (0.30 by 0.13 um) for 28 mV per pair, with
-       mobility, width and length mismatch in the budget.
+       mobility, width and length mismatch in the budget. They are now
+       0.6 by 0.13 um for the tail's sake (L1), and the slice spreads by
+       32 to 43 mV.
      - Row ``slice_sigma`` at every corner (slice bench, 64 samples).
    * - R2
      - At ss, 1.08 V and 0 C the input pair needs about 0.64 V of gate-source
@@ -106,8 +108,10 @@ whole macro and of the revised plan added L1 to L7 and M1 to M5.
        ``bias_loop_gain`` (bias_loop bench), ``bias_start_ibias``,
        ``bias_start_supply`` and ``bias_start_final`` (bias_start bench),
        each at every corner. Planted fault ``bias_half_replica``.
-       ``preamp_ratio_cm`` is unmet at ss_cold since the tail current was
-       raised to 7 uA (see the note on the gain ratio at ss_cold).
+       Raising the tail current to 7 uA left the common source at 26 mV at
+       ss_cold and broke ``preamp_ratio_cm`` there, so the input and
+       reference pairs and the replica's input devices are now 0.6 by
+       0.13 um (see the note on the gain ratio at ss_cold).
    * - L2
      - A scratch AC deck gave 299 MHz of preamplifier bandwidth at ss_cold
        against the 300 MHz budget, and no project bench measured it.
@@ -132,7 +136,8 @@ whole macro and of the revised plan added L1 to L7 and M1 to M5.
      - The estimates left ``nik_tile``, ``nik_preamp``, ``nik_comparator``
        and ``nik_clkdrv``. The slice and preamp benches, which simulate the
        slice as schematic, carry the capacitance that the extraction finds on
-       each of slice 0's nets as bench loads.
+       each of slice 0's nets as bench loads, which ``make slice-loads``
+       writes from the extraction with ``bench/slice_loads.tcl``.
      - LVS of ``signoff/nikspread_tile.toml``.
    * - M3
      - The extracted tile is flat and names the comparator outputs

@@ -281,12 +281,12 @@ proc slice {index y0} {
     set vref_left [expr {$group_b ? "vrp" : "vrn"}]
     set vref_right [expr {$group_b ? "vrn" : "vrp"}]
     set preamp [list \
-        [list m4 nmos 0.3 0.13 -4.4 sr $vref_left outn] \
-        [list m1 nmos 0.3 0.13 -3.0 outn vip si] \
+        [list m4 nmos 0.6 0.13 -4.4 sr $vref_left outn] \
+        [list m1 nmos 0.6 0.13 -3.0 outn vip si] \
         [list m5 nmos 4 1 -1.2 si ntail vss] \
         [list m6 nmos 4 1 1.2 vss ntail sr] \
-        [list m2 nmos 0.3 0.13 3.0 si vin outp] \
-        [list m3 nmos 0.3 0.13 4.4 outp $vref_right sr]]
+        [list m2 nmos 0.6 0.13 3.0 si vin outp] \
+        [list m3 nmos 0.6 0.13 4.4 outp $vref_right sr]]
 
     # Preamplifier output band and first-stage gate band. The outputs take the lowest track
     # and the small devices sit at the top of the row, which keeps the output stubs short and

@@ -54,6 +54,71 @@ proc record_figures {name figures expected} {
     record $name [expr {[llength $problems] == 0}] [join $problems {; }]
 }
 
+# text of a bench deck
+proc bench_deck {deck} {
+    global root
+    set channel [open [file join $root bench $deck]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# control block of a bench deck, after the parameter lines that it reads
+# "csparam" brings the .csparam lines along, "param" the .param and .csparam lines.
+proc bench_measure {deck {parameters none}} {
+    set text [bench_deck $deck]
+    if {![regexp {\n(\.control\n.*?\n\.endc)\n} $text -> control]} {
+        error "bench/$deck has no control block"
+    }
+    switch $parameters {
+        none { set lines {} }
+        csparam { set lines [regexp -all -inline -line {^\.csparam .*$} $text] }
+        param { set lines [regexp -all -inline -line {^\.(?:cs)?param .*$} $text] }
+    }
+    return [join [concat $lines [list $control]] \n]
+}
+
+# run ngspice on a deck in the work folder
+# Returns the exit status, the output and the figures printed as "name = value".
+proc spice_run {name text} {
+    global work
+    set path [file join $work $name.sp]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    set status [catch {exec ngspice -b $path 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)$} $line -> figure value]} { dict set figures $figure $value }
+    }
+    return [list $status $output $figures]
+}
+
+# record a case that must give none of the named figures
+proc record_refusal {name status figures names} {
+    set printed {}
+    foreach figure $names {
+        if {[dict exists $figures $figure]} { lappend printed "$figure = [dict get $figures $figure]" }
+    }
+    record $name [expr {$status || [llength $printed] == 0}] "ngspice exited 0 and printed [join $printed {, }]"
+}
+
+# run a bench's measure on a stand-in and compare its figures
+# An expected "fails" means that the stand-in must give no such figure.
+proc stand_in_case {name text figure expected} {
+    puts "running $name"
+    lassign [spice_run $name $text] status output figures
+    if {$expected eq "fails"} {
+        record_refusal $name $status $figures $figure
+        return
+    }
+    if {$status} {
+        record $name 0 "ngspice failed: [string range $output end-300 end]"
+        return
+    }
+    record_figures $name $figures $expected
+}
+
 # run the script on one case and compare its figures
 proc measure_case {name mode arguments description expected} {
     global script work

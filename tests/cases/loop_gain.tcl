@@ -2,10 +2,7 @@
 
 # take the bench's measurement, from the voltage injection to the end of its control block
 proc loop_gain_control {} {
-    global root
-    set channel [open [file join $root bench bias_loop.sp]]
-    set deck [read $channel]
-    close $channel
+    set deck [bench_deck bias_loop.sp]
     if {![regexp {\n(\* voltage injection\n.*?\n\.endc)\n} $deck -> control]} {
         error "bench/bias_loop.sp has no voltage injection step"
     }
@@ -14,22 +11,7 @@ proc loop_gain_control {} {
 
 # run it on a small loop and compare the three figures
 proc loop_gain_case {name circuit expected} {
-    global work
-    set path [file join $work $name.sp]
-    set channel [open $path w]
-    puts $channel "$name\n$circuit\n.control\n[loop_gain_control]\n.end"
-    close $channel
-    set status [catch {exec ngspice -b $path 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+)\s+=\s+(\S+)$} $line -> figure value]} { dict set figures $figure $value }
-    }
-    if {$expected eq "fails"} {
-        set printed [dict exists $figures phase_margin_deg]
-        record $name [expr {$status || !$printed}] "ngspice exited 0 and printed a phase margin"
-        return
-    }
-    record_figures $name $figures $expected
+    stand_in_case $name "$name\n$circuit\n.control\n[loop_gain_control]\n.end" phase_margin_deg $expected
 }
 
 # two-pole loop with a known answer

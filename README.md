@@ -83,6 +83,12 @@ make layout
 make tile-png
 ```
 
+The slice and preamp benches carry the wiring that the tile's extraction finds on slice 0's nets, in `bench/nik_slice_loads.spice`. After you change the layout, extract the tile and write that file again:
+
+```
+make slice-loads
+```
+
 `make signoff` draws the tile, runs every bench at every corner and judges each row in both configurations: `signoff/nikspread.toml` for the macro and `signoff/nikspread_tile.toml` for the drawn tile alone (DRC, LVS and its kickback row). `.ci/run` does the same after the tests and prints `signoff/pending`. `make -j3 crossings` runs each block's shortest bench at the crossings of the corners, outside CI.
 
 ## CPU time
@@ -103,7 +109,7 @@ Each bench's runs were timed in the same `.ci/run`, on eight cores with one core
 
 ## Open items
 
-`signoff/pending` lists every row that is not built, and every part of the macro that does not exist yet: the real-number model with its threshold deck, the trim, the counter's bench and OpenROAD flow, the datasheet and two of the four planted faults. It also lists the comparator's delay budget at ss_cold, the preamplifier's gain at the fast, hot crossing, and the measures inside the decks that have no tests of their own yet. The rows `macro_resolved` and `preamp_ratio_cm` are not in that list, so `signoff run signoff/nikspread.toml` fails until they are met again.
+`signoff/pending` lists every row that is not built, and every part of the macro that does not exist yet: the real-number model with its threshold deck, the trim, the counter's bench and OpenROAD flow, the datasheet and two of the four planted faults. It also lists three budgets that miss at a crossing of the corners: the comparator's delay at ss_bcs, the preamplifier's gain at the fast, hot crossing and the slice spread at ff_wcs and ss_cold_low.
 
 ## Blocks
 

@@ -11,3 +11,6 @@ The preamplifier loads were shortened from 18.4 to 16.6 um, which lifts their ou
 
 ## Second fix
 With the 16.6 um loads, `.ci/run` on a clean clone still found 9 unresolved slice-cycles at ss_cold in seed 2, all in one slice whose threshold lay at a DC level, where its latch outputs stood near 0.5 V when the clock fell. The comparator's input pair was then doubled to 2 um, which gives the first stage twice the current at the same gate drive. `signoff sim signoff/nikspread.toml macro_dc --corner ss_cold` (extracted tile, both seeds) then gave no unresolved slice-cycle and a setup margin of 1.05 to 1.28 ns, and tile_delay at ss_cold gave 1.20 ns. The other corners of macro_dc were not rerun with the wider pair.
+
+## Status
+Fixed at ss_cold. `.ci/run` on a clean clone of the commit with the 2 um pair gave no unresolved slice-cycle at any corner or seed. After the preamplifier's input pair was widened (see the note on the gain ratio at ss_cold), `signoff sim signoff/nikspread.toml macro_dc --corner ss_cold` (extracted tile, both seeds) again gave none, with a smallest rise of 1 count and a setup margin of 1.48 to 1.56 ns, and tile_delay at ss_cold gave 1.15 ns.
