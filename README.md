@@ -18,43 +18,43 @@ Sixty-four slices compare the differential input with a shared reference. Their 
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit d674eaf on 2026-12-23, which ran `signoff run` on both configurations. The four-slice tile is the netlist that signoff extracts from its drawn layout (capacitance only) in every bench that uses the tile: macro_dc, macro_tone, tile_delay, tile_kick and noise. The slice and preamp benches simulate one slice as schematic, with the capacitance that the extraction finds on each of its nets put beside it. The bias, ladder, input network and clock are schematic. Mismatch rows use the fixed seeds of the sign-off configuration.
+Every figure below is from one `.ci/run` on a clean clone of commit e182b28 on 2026-12-23, which ran `signoff run` on both configurations and ended with exit status 0. The clone lay outside the project's parent folder, so that run's lock check had nothing to compare; `signoff lock` in the project gave LOCK PASS. The four-slice tile is the netlist that signoff extracts from its drawn layout (capacitance only) in every bench that uses the tile: macro_dc, macro_tone, tile_delay, tile_kick and noise. The slice and preamp benches simulate one slice as schematic, with the capacitance that the extraction finds on each of its nets put beside it. The bias, ladder, input network and clock are schematic. Mismatch rows use the fixed seeds of the sign-off configuration.
 
-That run does not sign off. Two rows fail: `macro_resolved` at ss_cold, where one slice whose threshold lies at a DC level stays unresolved for 9 slice-cycles in seed 2, and the project's own row `preamp_ratio_cm` at ss_cold. The later commit that doubles the comparator's input pair was run only at single benches, as the table says.
+The macro configuration ends SIGNOFF OPEN, which is not a sign-off: every row in the table is met, and only the rows of parts not built yet stand open, each in `signoff/pending`. The tile configuration ends SIGNOFF PASS.
 
 | Row | Limit | Result | Corners | Bench |
 |---|---|---|---|---|
-| slice_sigma | 25 to 60 mV | 45.4 to 56.2 mV (ff_cold) | all four, 64 samples each | slice |
-| macro_monotonic | smallest rise at least 0 counts | 2 counts (ss_hot, seed 1) to 5 counts | all four, two seeds | macro_dc |
-| macro_resolved | 0 slice-cycles | 0 in seven runs, **9 at ss_cold, seed 2 (unmet)** | all four, two seeds | macro_dc |
-| tone_amplitude | 18 to 36 counts | 26.9 and 27.5 counts | tt, two seeds | macro_tone |
-| tone_residual | at most 6 counts | 1.67 and 2.10 counts | tt, two seeds | macro_tone |
-| analog_power | at most 20 mW | 2.92 mW | tt, two seeds | macro_tone |
+| slice_sigma | 25 to 60 mV | 32.4 (ss_cold) to 43.0 mV | all four, 64 samples each | slice |
+| macro_monotonic | smallest rise at least 0 counts | 1 count (ss_hot, seed 1) to 2.4 counts | all four, two seeds | macro_dc |
+| macro_resolved | 0 slice-cycles | 0 in every run | all four, two seeds | macro_dc |
+| tone_amplitude | 18 to 36 counts | 27.3 and 30.2 counts | tt, two seeds | macro_tone |
+| tone_residual | at most 6 counts | 1.63 and 2.68 counts | tt, two seeds | macro_tone |
+| analog_power | at most 20 mW | 3.00 mW | tt, two seeds | macro_tone |
 | clock_to_output | at most 2.0 ns at ss_hot | 1.18 ns | ss_hot | tile_delay |
-| kickback | at most 2 mV (stretch 1 mV) | 0.10 to 0.28 mV | all four | tile_kick |
+| kickback | at most 2 mV (stretch 1 mV) | 0.11 to 0.29 mV | all four | tile_kick |
 | tile_kickback | at most 2 mV, tile alone | met at all four corners (`signoff/nikspread_tile.toml`, SIGNOFF PASS) | all four | tile_kick |
-| common_noise | at most 200 uV rms | 41.1 to 48.2 uV rms, estimate from .noise | all four | noise |
-| preamp_bandwidth | at least 300 MHz | 464 to 669 MHz | all four, 8 samples | preamp |
-| preamp_gain | 1.5 to 3 | 1.54 (ff_cold) to 2.41 | all four, 8 samples | preamp |
-| preamp_current_cm | at most 10 % | 9.9 % (ss_cold) | all four, 8 samples | preamp |
-| preamp_gain_cm | at most 10 % | 7.2 % (ss_cold) | all four, 8 samples | preamp |
-| preamp_ratio_cm | at most 5 % | **8.4 % at ss_cold, 4 of 8 samples over (unmet)** | all four, 8 samples | preamp |
-| bias_phase_margin | at least 60 deg | 88.1 to 90.1 deg | all four | bias_loop |
-| bias_loop_gain | at least 26 dB | 29.4 to 41.2 dB | all four | bias_loop |
-| bias_start_ibias | at most 2000 ns | 993 to 997 ns | all four | bias_start |
-| bias_start_supply | at most 2000 ns | 875 to 964 ns | all four | bias_start |
+| common_noise | at most 200 uV rms | 41.1 to 48.1 uV rms, estimate from .noise | all four | noise |
+| preamp_bandwidth | at least 300 MHz | 369 (ss_cold) to 496 MHz | all four, 8 samples | preamp |
+| preamp_gain | 1.5 to 3 | 1.75 (ff_cold) to 2.73 (ss_cold) | all four, 8 samples | preamp |
+| preamp_current_cm | at most 10 % | 5.7 % (ss_cold) | all four, 8 samples | preamp |
+| preamp_gain_cm | at most 10 % | 5.2 % (ss_cold) | all four, 8 samples | preamp |
+| preamp_ratio_cm | at most 5 % | 3.7 % (ss_cold) | all four, 8 samples | preamp |
+| bias_phase_margin | at least 60 deg | 87.8 to 88.2 deg | all four | bias_loop |
+| bias_loop_gain | at least 26 dB | 39.6 to 44.9 dB | all four | bias_loop |
+| bias_start_ibias | at most 2000 ns | 993 to 995 ns | all four | bias_start |
+| bias_start_supply | at most 2000 ns | 876 to 938 ns | all four | bias_start |
 | bias_start_final | at most 1 % | under 0.0001 % | all four | bias_start |
-| tile_toggle | at most 2.0 ns | 0.46 to 1.31 ns (ss_cold) | all four | tile_delay |
+| tile_toggle | at most 2.0 ns | 0.46 to 1.18 ns (ss_hot) | all four | tile_delay |
 
-The drawn tile passes DRC with no error and matches its schematic in LVS (138 devices, 12 ports). It measures 41.6 by 147.5 um and carries 499 fF of extracted wiring. Both planted faults are caught: `bias_half_replica` fails `preamp_gain_cm`, and `tile_reference_swap` fails the tile's LVS.
+The drawn tile passes DRC with no error and matches its schematic in LVS (138 devices, 12 ports). It measures 41.6 by 147.5 um. Both planted faults are caught: `bias_half_replica` fails `preamp_gain_cm`, and `tile_reference_swap` fails the tile's LVS.
 
-After that run the comparator's input pair was doubled to 2 um (the note on unresolved slices at ss_cold gives the reason). With it the extracted tile gave 1.20 ns at ss_cold, 1.19 ns at ss_hot, 0.72 ns at tt and 0.46 ns at ff_cold in tile_delay, the preamp bench at ss_cold still missed `preamp_ratio_cm` with 8.4 %, and macro_dc at ss_cold, rerun with both seeds, gave no unresolved slice-cycle and a setup margin of 1.05 to 1.28 ns. The whole of CI was not rerun on that commit, so the other corners of macro_dc are not yet shown with the wider pair.
+In one of the 2,560 operating points of the slice bench (ss_cold, sample 8, one bisection step) ngspice converged only through its transient fallback, which signoff notes. The bench's repeated first point moved by under 1 uV in that sample, so the mismatch draw and the preamplifier's operating point held there.
 
 The benches print further figures that have no row:
 
 | Figure | Bench | Result |
 |---|---|---|
-| setup margin of D at the counter's input register | macro_dc | 0.94 ns (ss_hot, seed 2) to 2.16 ns |
+| setup margin of D at the counter's input register | macro_dc | 1.39 ns (ss_hot, seed 2) to 2.19 ns |
 
 Rows not listed here (the model's agreement, SFDR and third-harmonic reduction, the counter's bench, reset test and flow) are not built yet and stand in `signoff/pending`, with the other open items. Each block's shortest bench was also run at four crossings of the corners (slow and cold at 1.08 V, fast and hot at 1.08 V, slow transistors with low-corner passives, fast transistors with high-corner passives). The page "Crossings of the corners" tabulates them.
 
@@ -93,19 +93,19 @@ make slice-loads
 
 ## CPU time
 
-Each bench's runs were timed in the same `.ci/run`, on eight cores with one core for each run, from the start of ngspice to the end of its log (and of the post script, where there is one). The whole `.ci/run` took 66 minutes of wall time on 8 cores (`nproc` printed 8), against an aim of about 60. The two macro decks take three quarters of the CPU time, and the extracted tile made each of them about 60 % slower than on the schematic. macro_dc now settles each level for one cycle instead of three, and the slice bench bisects 9 times instead of 12, which kept the run near the aim.
+Each bench's runs were timed in the same `.ci/run`, on eight cores with one core for each run, from the start of ngspice to the end of its log (and of the post script, where there is one). The whole `.ci/run` took 62 minutes of wall time on 8 cores (`nproc` printed 8), against an aim of about 60. The two macro decks take three quarters of the CPU time. The slice bench ran first (12 minutes), then the eight macro_dc runs filled the cores for 24 minutes, and the two macro_tone runs, which started as macro_dc ended, took the last 25 minutes with six cores idle once the short benches were done. The tile configuration then took 2 minutes.
 
 | Bench | Runs | Time per run | Total |
 |---|---|---|---|
-| macro_dc | 8 (two seeds at four corners) | 22.6 to 26.2 min | 197 min |
-| macro_tone | 2 (two seeds at tt) | 28.8 and 29.4 min | 58 min |
-| slice | 256 (64 samples at four corners) | 17 to 27 s, median 20 s | 86 min |
-| tile_kick | 4, and 4 more on the tile alone | 106 to 185 s | 19 min |
-| preamp | 32 (8 samples at four corners) | 6 to 12 s | 4 min |
-| noise | 4 | 46 to 93 s | 4 min |
-| bias_start | 4 | 52 to 60 s | 4 min |
-| tile_delay | 4 | 47 to 64 s | 4 min |
-| bias_loop | 4 | 2 to 5 s | under 0.5 min |
+| macro_dc | 8 (two seeds at four corners) | 21.6 to 24.0 min | 185 min |
+| macro_tone | 2 (two seeds at tt) | 22.6 and 23.9 min | 47 min |
+| slice | 256 (64 samples at four corners) | 18 to 39 s, median 22 s | 98 min |
+| tile_kick | 4, and 4 more on the tile alone | 102 to 129 s | 15 min |
+| preamp | 32 (8 samples at four corners) | 5 to 9 s | 3 min |
+| noise | 4 | 39 to 72 s | 3 min |
+| bias_start | 4 | 43 to 49 s | 3 min |
+| tile_delay | 4 | 36 to 44 s | 3 min |
+| bias_loop | 4 | 4 to 8 s | under 0.5 min |
 
 ## Open items
 
@@ -118,7 +118,7 @@ Each bench's runs were timed in the same `.ci/run`, on eight cores with one core
 | nik_input | analog/nik_input.spice | coupling cap_cmim (4 x 50 pF a side), 2 x 50 ohm rppd termination, 22 pF centre-tap decoupling |
 | nik_ladder | analog/nik_ladder.spice | 30 rppd segments, two binary transmission-gate trees for taps 15 + k and 15 - k, code buffers, 4 pF on each reference line |
 | nik_bias | analog/nik_bias.spice | replica of 16 slice stacks (32 input devices on the ladder midpoint over 16 tails) that sets the tail gate line, and its decoupling |
-| nik_preamp | analog/nik_preamp.spice | input pair and reference pair summing at shared rhigh loads of about 57 kohm, tails in triode at 7 uA each |
+| nik_preamp | analog/nik_preamp.spice | input pair and reference pair (0.6 by 0.13 um) summing at shared rhigh loads of about 52 kohm, tails in triode at 7 uA each |
 | nik_comparator | analog/nik_comparator.spice | double-tail latch, NOR SR latch, line buffer |
 | nik_clkdrv | analog/nik_clkdrv.spice | tile clock driver, CLK and CLKB for four comparators |
 | nik_clock | analog/nik_clock.spice | clock receiver, trunk driver, CLKD delay |

@@ -136,6 +136,6 @@ At ss_bcs the clock-to-output delay is 1.37 ns, under the 2.0 ns limit that the 
 
 A first drawing of the tile coupled clk and clkb unequally into the two sides of every differential node. It gave every slice a common offset of 10 to 20 mV, so that at ff_hot_low and ff_wcs no slice followed the 5 mV input of tile_delay. The clock lines were then drawn as pairs mirrored about the slice axis, and every crossing now gives a delay.
 
-The slice spread holds the 25 to 60 mV limit at every crossing, but at ff_wcs and ss_cold_low its sigma of 16 samples, 29.1 and 29.3 mV, lies under the 32 to 50 mV budget. The wider input pair lowered the spread by about a fifth, and the four locked corners give 32.4 to 42.9 mV over 64 samples. The budget miss stays listed in the pending list.
+The slice spread holds the 25 to 60 mV limit at every crossing, but at ff_wcs and ss_cold_low its sigma of 16 samples, 29.1 and 29.3 mV, lies under the 32 to 50 mV budget. The wider input pair lowered the spread by about a fifth, and the four locked corners give 32.4 to 43.0 mV over 64 samples. The budget miss stays listed in the pending list.
 
 The bias loop and its start-up, the kickback and the common noise hold their limits and budgets at every crossing.

@@ -12,4 +12,4 @@ The input and reference pairs, and the replica's 32 input devices with them, are
 A wider tail (8 by 0.5 um, in the preamplifier and the replica, with the narrow pair) was tried beside it and made it worse: 10.9 % for the ratio and 14.7 % for the current at ss_cold.
 
 ## Status
-Fixed. With the wider pair, at ss_cold and 8 mismatch samples (`signoff sim signoff/nikspread.toml preamp --corner ss_cold`, schematic with the extracted loads): ratio shift 3.7 % (limit 5), current shift 5.7 % (limit 10), gain shift 5.2 % (limit 10), gain 2.73 at most (limit 3), bandwidth 369 MHz at least (limit 300). At the other three corners the ratio shift is 1.5 % at most. The slice spread is now 32.4 to 42.9 mV over the four corners (slice bench, 64 samples, schematic), inside 25 to 60 mV.
+Fixed. With the wider pair, at ss_cold and 8 mismatch samples (`signoff sim signoff/nikspread.toml preamp --corner ss_cold`, schematic with the extracted loads): ratio shift 3.7 % (limit 5), current shift 5.7 % (limit 10), gain shift 5.2 % (limit 10), gain 2.73 at most (limit 3), bandwidth 369 MHz at least (limit 300). At the other three corners the ratio shift is 1.5 % at most. The slice spread is now 32.4 to 43.0 mV over the four corners (slice bench, 64 samples, schematic, in the `.ci/run` of the commit that widened the pair), inside 25 to 60 mV.
