@@ -146,10 +146,15 @@ let failed = 0
 let above = vector(4)
 let k = 3
 while k <= 40
+  let tk = -1
+  meas tran tk when v(xtile.clk)=$&vhalf rise=$&k
+  if tk < 0
+    let failed = 1
+  end
   let vp = 1e9
   let vn = 1e9
-  meas tran vp find dvrp when v(xtile.clk)=$&vhalf rise=$&k
-  meas tran vn find dvrn when v(xtile.clk)=$&vhalf rise=$&k
+  meas tran vp find dvrp at=$&tk
+  meas tran vn find dvrn at=$&tk
   if abs(vp) > 1e6
     let failed = 1
   end
@@ -169,8 +174,6 @@ while k <= 40
   * check that every output took this cycle's decision
   * The input flips every cycle, so before the next sampling instant each output must lie on
   * the other side of vdd/2 from where the previous decision left it.
-  let tk = -1
-  meas tran tk when v(xtile.clk)=$&vhalf rise=$&k
   let tdecided = tk + tread
   foreach s 0 1 2 3
     let level = 1e9
@@ -196,7 +199,6 @@ let swing_vrp = abs(dvrp)
 let swing_vrn = abs(dvrn)
 meas tran peak_vrp_mv max swing_vrp from=$&tstart
 meas tran peak_vrn_mv max swing_vrn from=$&tstart
-
 
 * print the worst, or no figure if any measure failed
 if failed > 0
