@@ -18,7 +18,7 @@ Sixty-four slices compare the differential input with a shared reference. Their 
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit e182b28 on 2026-12-23, which ran `signoff run` on both configurations and ended with exit status 0. The clone lay outside the project's parent folder, so that run's lock check had nothing to compare; `signoff lock` in the project gave LOCK PASS. The four-slice tile is the netlist that signoff extracts from its drawn layout (capacitance only) in every bench that uses the tile: macro_dc, macro_tone, tile_delay, tile_kick and noise. The slice and preamp benches simulate one slice as schematic, with the capacitance that the extraction finds on each of its nets put beside it. The bias, ladder, input network and clock are schematic. Mismatch rows use the fixed seeds of the sign-off configuration.
+Every figure below is from one `.ci/run` on a clean clone of commit 576aec3 on 2026-12-23, with the shared lock beside it and an empty HOME. It ran `signoff run` on both configurations, passed the lock check in each and ended with exit status 0. The four-slice tile is the netlist that signoff extracts from its drawn layout (capacitance only) in every bench that uses the tile: macro_dc, macro_tone, tile_delay, tile_kick and noise. The slice and preamp benches simulate one slice as schematic, with the capacitance that the extraction finds on each of its nets put beside it. The bias, ladder, input network and clock are schematic. Mismatch rows use the fixed seeds of the sign-off configuration.
 
 The macro configuration ends SIGNOFF OPEN, which is not a sign-off: every row in the table is met, and only the rows of parts not built yet stand open, each in `signoff/pending`. The tile configuration ends SIGNOFF PASS.
 
@@ -31,7 +31,7 @@ The macro configuration ends SIGNOFF OPEN, which is not a sign-off: every row in
 | tone_residual | at most 6 counts | 1.63 and 2.68 counts | tt, two seeds | macro_tone |
 | analog_power | at most 20 mW | 3.00 mW | tt, two seeds | macro_tone |
 | clock_to_output | at most 2.0 ns at ss_hot | 1.18 ns | ss_hot | tile_delay |
-| kickback | at most 2 mV (stretch 1 mV) | 0.11 to 0.29 mV | all four | tile_kick |
+| kickback | at most 2 mV (stretch 1 mV) | 0.11 to 0.29 mV (ff_cold) | all four | tile_kick |
 | tile_kickback | at most 2 mV, tile alone | met at all four corners (`signoff/nikspread_tile.toml`, SIGNOFF PASS) | all four | tile_kick |
 | common_noise | at most 200 uV rms | 41.1 to 48.1 uV rms, estimate from .noise | all four | noise |
 | preamp_bandwidth | at least 300 MHz | 369 (ss_cold) to 496 MHz | all four, 8 samples | preamp |
@@ -93,19 +93,19 @@ make slice-loads
 
 ## CPU time
 
-Each bench's runs were timed in the same `.ci/run`, on eight cores with one core for each run, from the start of ngspice to the end of its log (and of the post script, where there is one). The whole `.ci/run` took 62 minutes of wall time on 8 cores (`nproc` printed 8), against an aim of about 60. The two macro decks take three quarters of the CPU time. The slice bench ran first (12 minutes), then the eight macro_dc runs filled the cores for 24 minutes, and the two macro_tone runs, which started as macro_dc ended, took the last 25 minutes with six cores idle once the short benches were done. The tile configuration then took 2 minutes.
+Each bench's runs were timed in the same `.ci/run`, on eight cores with one core for each run, from the start of ngspice to the end of its log (and of the post script, where there is one). The whole `.ci/run` took 53 minutes of wall time on 8 cores (`nproc` printed 8), against an aim of about 60. An earlier run of the same benches on the same machine, with other work beside it, took 62 minutes. The two macro decks take three quarters of the CPU time. The slice bench ran first (10 minutes), then the eight macro_dc runs filled the cores for 21 minutes, and the two macro_tone runs, which started as macro_dc ended, took the last 22 minutes with six cores idle once the short benches were done. The tile configuration then took 2 minutes.
 
 | Bench | Runs | Time per run | Total |
 |---|---|---|---|
-| macro_dc | 8 (two seeds at four corners) | 21.6 to 24.0 min | 185 min |
-| macro_tone | 2 (two seeds at tt) | 22.6 and 23.9 min | 47 min |
-| slice | 256 (64 samples at four corners) | 18 to 39 s, median 22 s | 98 min |
-| tile_kick | 4, and 4 more on the tile alone | 102 to 129 s | 15 min |
-| preamp | 32 (8 samples at four corners) | 5 to 9 s | 3 min |
-| noise | 4 | 39 to 72 s | 3 min |
-| bias_start | 4 | 43 to 49 s | 3 min |
-| tile_delay | 4 | 36 to 44 s | 3 min |
-| bias_loop | 4 | 4 to 8 s | under 0.5 min |
+| macro_dc | 8 (two seeds at four corners) | 19.0 to 21.1 min | 165 min |
+| macro_tone | 2 (two seeds at tt) | 20.4 min each | 41 min |
+| slice | 256 (64 samples at four corners) | 16 to 23 s, median 18 s | 78 min |
+| tile_kick | 4, and 4 more on the tile alone | 86 to 101 s | 13 min |
+| preamp | 32 (8 samples at four corners) | 4 to 7 s | 3 min |
+| noise | 4 | 30 to 56 s | 3 min |
+| bias_start | 4 | 39 to 40 s | 3 min |
+| tile_delay | 4 | 35 to 40 s | 3 min |
+| bias_loop | 4 | 3 to 7 s | under 0.5 min |
 
 ## Open items
 
