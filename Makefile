@@ -7,7 +7,7 @@ VVP    := build/rtl/nik_counter.vvp
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl test macro signoff clean layout tile-png slice-loads crossings
+.PHONY: all rtl test macro model counter-flow plots signoff clean layout tile-png slice-loads crossings
 
 all: rtl
 
@@ -26,6 +26,21 @@ test: rtl
 macro: rtl
 	signoff sim $(CONFIG) macro_tone --corner tt
 	signoff sim $(CONFIG) macro_dc --corner tt
+
+# threshold deck, model, trim and spectrum at typical
+model:
+	signoff sim $(CONFIG) model --corner tt
+
+# counter through the kit's OpenROAD flow
+counter-flow:
+	tclsh flow/counter_flow.tcl
+
+# datasheet plots from a sign-off run of the macro configuration
+# gnuplot is installed here when it is missing, because no other target needs it.
+PLOT_SPEC ?= build/signoff/nikspread/spec
+plots:
+	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+	tclsh doc/plots.tcl $(PLOT_SPEC) $(PLOT_SPEC) doc
 
 # full sign-off, every bench at every corner, and the drawn tile
 signoff: rtl layout

@@ -9,14 +9,14 @@ proc fail {message} {
 }
 
 proc usage {} {
-    fail "usage: nik_measure.tcl dc|tone ?--file F? ?--preamble N? ?--levels N? ?--settle N? ?--count N? ?--cycles N?"
+    fail "usage: nik_measure.tcl dc|tone ?--file F? ?--preamble N? ?--levels N? ?--settle N? ?--count N? ?--cycles N? ?--decisions F?"
 }
 
 # parse options
 set mode [lindex $argv 0]
 if {$mode ni {dc tone}} { usage }
 array set option {
-    preamble 2 levels 8 settle 3 count 10 cycles 13 file ""
+    preamble 2 levels 8 settle 3 count 10 cycles 13 file "" decisions ""
     clock clk counter_clock clkd slice_clock xmac.xarray.xt0.clk supply vdd
     positive tp negative tn
 }
@@ -218,14 +218,17 @@ proc measure_sample {sample} {
     # check each slice at the counter input and at the end of its decision
     set ones 0
     set unresolved 0
+    set decisions {}
     foreach slice $::slices {
         set decision [logic [value_at $::decision_column($slice) $capture]]
         set outp [logic [value_at $::outp_column($slice) [expr {$fall - 10e-12}]]]
         set outn [logic [value_at $::outn_column($slice) [expr {$fall - 10e-12}]]]
         if {$decision eq "" || $outp eq "" || $outn eq "" || $outp == $outn} {
             incr unresolved
-        } elseif {$decision} {
-            incr ones
+            lappend decisions u
+        } else {
+            incr ones $decision
+            lappend decisions $decision
         }
     }
 
@@ -241,7 +244,7 @@ proc measure_sample {sample} {
     }
 
     set level [expr {[value_at $::positive_column $edge] - [value_at $::negative_column $edge]}]
-    return [list $count $ones $unresolved $margin $level]
+    return [list $count $ones $unresolved $margin $level $decisions]
 }
 
 foreach slice $slices {
@@ -270,6 +273,7 @@ if {$mode eq "dc"} {
 
     # average each level over its counted cycles
     set rise ""
+    set decision_rows {}
     set period [expr {$option(settle) + $option(count)}]
     for {set level 0} {$level < $option(levels)} {incr level} {
 
@@ -281,13 +285,20 @@ if {$mode eq "dc"} {
 
         set total 0.0
         set voltage 0.0
+        set slice_ones [lrepeat [llength $slices] 0]
         for {set cycle 0} {$cycle < $option(count)} {incr cycle} {
             set sample [counted_sample [expr {$level * $period + $option(settle)}] $cycle]
             set result [measure_sample $sample]
             account $result
             set total [expr {$total + [lindex $result 0]}]
             set voltage [expr {$voltage + [lindex $result 4]}]
+            set position 0
+            foreach decision [lindex $result 5] {
+                if {$decision eq "1"} { lset slice_ones $position [expr {[lindex $slice_ones $position] + 1}] }
+                incr position
+            }
         }
+        lappend decision_rows "ones $level $slice_ones"
         set mean($level) [expr {$total / $option(count)}]
         puts [format "level_mv_%d = %.2f" $level [expr {1000.0 * $voltage / $option(count)}]]
         puts [format "mean_count_%d = %.2f" $level $mean($level)]
@@ -297,6 +308,13 @@ if {$mode eq "dc"} {
         }
     }
     if {$rise eq ""} { fail "one level gives no rise" }
+
+    # write each slice's high decisions at each level
+    if {$option(decisions) ne ""} {
+        if {[catch {open $option(decisions) w} channel]} { fail "cannot write $option(decisions)" }
+        puts $channel [join $decision_rows \n]
+        close $channel
+    }
     puts [format "min_rise_counts = %.2f" $rise]
 
 } else {

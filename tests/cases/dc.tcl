@@ -86,3 +86,30 @@ measure_case dc_extracted_names dc $dc_arguments [dict create \
     both_low {{20 5}} extracted_names 1] {
     unresolved {1 0} min_rise_counts {6 0.01}
 }
+
+# write each slice's high decisions at each level
+# Level 0 counts 2 in five cycles and 3 in the other five, so slices 0 and 1 are high in all ten
+# and slice 2 in five. Level 7 counts 57 and 58 alike.
+puts "running dc_decisions_file"
+set dc_path [file join $work dc_decisions.txt]
+synth::write $dc_path [dict create counts [synth::dc_counts 2 {2 9 17 26 36 45 51 57} 3 10] levels $dc_levels]
+set dc_file [file join $work dc_decisions_out.txt]
+set dc_status [catch {exec tclsh $script dc --file $dc_path {*}$dc_arguments --decisions $dc_file 2>@1} dc_output]
+if {$dc_status} {
+    record dc_decisions_file 0 "the script failed: $dc_output"
+} else {
+    set dc_channel [open $dc_file]
+    set dc_rows [split [string trim [read $dc_channel]] \n]
+    close $dc_channel
+    set dc_first [lindex $dc_rows 0]
+    set dc_last [lindex $dc_rows 7]
+    record dc_decisions_file [expr {[llength $dc_rows] == 8
+        && [lrange $dc_first 0 5] eq {ones 0 10 10 5 0} && [llength $dc_first] == 66
+        && [lindex $dc_last 58] == 10 && [lindex $dc_last 59] == 5 && [lindex $dc_last 60] == 0}] \
+        "wrote [llength $dc_rows] rows, first '[lrange $dc_first 0 6]'"
+}
+
+# refuse a decisions file that cannot be written
+set dc_status [catch {exec tclsh $script dc --file $dc_path {*}$dc_arguments \
+    --decisions [file join $work no_such_folder out.txt] 2>@1} dc_output]
+record dc_decisions_unwritable $dc_status "the script exited 0 with an unwritable decisions file"

@@ -1,0 +1,10 @@
+# Counter timing repair after the clock tree
+
+# Read the constraints again so that port delays follow the built tree.
+set ::clock_tree_built 1
+read_sdc $::env(COUNTER_SDC)
+
+# repair and legalise
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -1,0 +1,141 @@
+# Count record spectrum
+
+namespace eval nik::spectrum {}
+
+# check a count record and return its length
+proc nik::spectrum::check_counts {counts} {
+    if {[catch {llength $counts} length]} { error "the count record is not a well-formed list" }
+    if {$length == 0} { error "the count record is empty" }
+    if {$length < 2 || ($length & ($length - 1)) != 0} {
+        error "the count record has $length samples, which is not a power of two of at least 2"
+    }
+    set index 0
+    foreach count $counts {
+        if {![string is double -strict $count] || [catch {expr {abs(double($count)) < Inf}} finite] || !$finite} {
+            error "sample $index of the count record is '$count', which is not a finite number"
+        }
+        incr index
+    }
+    return $length
+}
+
+# check a bin against the record length
+proc nik::spectrum::check_bin {bin length} {
+    set last [expr {$length / 2}]
+    if {![string is integer -strict $bin] || $bin < 1 || $bin > $last} {
+        error "bin '$bin' is not a whole number from 1 to $last"
+    }
+}
+
+# compute the complex spectrum by an in-place radix-2 FFT
+# Returns the real and the imaginary parts as two lists.
+proc nik::spectrum::transform {counts} {
+    set length [llength $counts]
+    set real [lmap count $counts {expr {double($count)}}]
+    set imaginary [lrepeat $length 0.0]
+
+    # reorder by bit reversal
+    set reversed 0
+    for {set index 0} {$index < $length - 1} {incr index} {
+        if {$index < $reversed} {
+            set value [lindex $real $index]
+            lset real $index [lindex $real $reversed]
+            lset real $reversed $value
+        }
+        set bit [expr {$length >> 1}]
+        while {$reversed & $bit} {
+            set reversed [expr {$reversed ^ $bit}]
+            set bit [expr {$bit >> 1}]
+        }
+        set reversed [expr {$reversed | $bit}]
+    }
+
+    # tabulate the twiddle factors
+    set pi [expr {acos(-1.0)}]
+    set cosines {}
+    set sines {}
+    for {set index 0} {$index < $length / 2} {incr index} {
+        lappend cosines [expr {cos(2.0 * $pi * $index / $length)}]
+        lappend sines [expr {-sin(2.0 * $pi * $index / $length)}]
+    }
+
+    # combine the butterflies stage by stage
+    for {set size 2} {$size <= $length} {set size [expr {$size * 2}]} {
+        set half [expr {$size / 2}]
+        set stride [expr {$length / $size}]
+        for {set start 0} {$start < $length} {incr start $size} {
+            for {set offset 0} {$offset < $half} {incr offset} {
+                set top [expr {$start + $offset}]
+                set bottom [expr {$top + $half}]
+                set cosine [lindex $cosines [expr {$offset * $stride}]]
+                set sine [lindex $sines [expr {$offset * $stride}]]
+                set bottom_real [lindex $real $bottom]
+                set bottom_imaginary [lindex $imaginary $bottom]
+                set product_real [expr {$bottom_real * $cosine - $bottom_imaginary * $sine}]
+                set product_imaginary [expr {$bottom_real * $sine + $bottom_imaginary * $cosine}]
+                set top_real [lindex $real $top]
+                set top_imaginary [lindex $imaginary $top]
+                lset real $bottom [expr {$top_real - $product_real}]
+                lset imaginary $bottom [expr {$top_imaginary - $product_imaginary}]
+                lset real $top [expr {$top_real + $product_real}]
+                lset imaginary $top [expr {$top_imaginary + $product_imaginary}]
+            }
+        }
+    }
+    return [list $real $imaginary]
+}
+
+# single-sided amplitudes in counts for bins 0 to N/2
+# Bin 0 is the signed mean, and bin N/2 has no mirror image, so it is not doubled.
+proc nik::spectrum::amplitudes {counts} {
+    set length [check_counts $counts]
+    lassign [transform $counts] real imaginary
+    set last [expr {$length / 2}]
+    set amplitudes [list [expr {[lindex $real 0] / $length}]]
+    for {set bin 1} {$bin <= $last} {incr bin} {
+        set scale [expr {$bin == $last ? 1.0 : 2.0}]
+        lappend amplitudes [expr {$scale * hypot([lindex $real $bin], [lindex $imaginary $bin]) / $length}]
+    }
+    return $amplitudes
+}
+
+# bin of a harmonic of the tone after folding into 0 to N/2
+proc nik::spectrum::harmonic_bin {bin harmonic length} {
+    if {![string is integer -strict $length] || $length < 2 || ($length & ($length - 1)) != 0} {
+        error "record length '$length' is not a power of two of at least 2"
+    }
+    check_bin $bin $length
+    if {![string is integer -strict $harmonic] || $harmonic < 1} {
+        error "harmonic '$harmonic' is not a whole number of at least 1"
+    }
+    set folded [expr {($bin * $harmonic) % $length}]
+    if {$folded > $length / 2} { set folded [expr {$length - $folded}] }
+    return $folded
+}
+
+# ratio of the tone to the largest other bin, in dB
+# Bin 0 is left out, so a DC offset is never taken as the largest spur.
+proc nik::spectrum::sfdr_db {counts bin} {
+    set length [check_counts $counts]
+    check_bin $bin $length
+    set amplitudes [amplitudes $counts]
+    set fundamental [lindex $amplitudes $bin]
+
+    # find the largest spur
+    set spur -1.0
+    for {set index 1} {$index <= $length / 2} {incr index} {
+        if {$index != $bin && [lindex $amplitudes $index] > $spur} { set spur [lindex $amplitudes $index] }
+    }
+    if {$spur < 0} { error "a record of $length samples has no bin besides the tone" }
+    if {$fundamental <= 0} { error "bin $bin holds no tone" }
+    if {$spur == 0} { error "no bin besides the tone holds any power, so the SFDR is unbounded" }
+    return [expr {20.0 * log10($fundamental / $spur)}]
+}
+
+# amplitude in counts of one harmonic of the tone
+proc nik::spectrum::harmonic_level {counts bin harmonic} {
+    set length [check_counts $counts]
+    set folded [harmonic_bin $bin $harmonic $length]
+    if {$folded == 0} { error "harmonic $harmonic of bin $bin folds onto DC" }
+    return [lindex [amplitudes $counts] $folded]
+}

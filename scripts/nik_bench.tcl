@@ -1,0 +1,213 @@
+# Nikspread command bench helpers
+
+namespace eval nik::bench {
+    namespace export say
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+source [file join $nik::bench::root scripts nik_thresholds.tcl]
+
+proc nik::bench::say {text} {
+    puts "bench: $text"
+    flush stdout
+}
+
+# read the corner and the files that signoff hands to a command
+proc nik::bench::environment {} {
+    set result [dict create]
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_VDDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set" }
+        dict set result [string tolower [string range $name 8 end]] $::env($name)
+    }
+    foreach name {header netlist} {
+        if {![file readable [dict get $result $name]]} { error "cannot read [dict get $result $name]" }
+    }
+    dict set result seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    return $result
+}
+
+# write a deck with the kit and the cells after its title
+proc nik::bench::wrap_deck {source target environment {lines {}}} {
+    variable root
+    set channel [open [file join $root $source]]
+    set text [read $channel]
+    close $channel
+    set rows [split $text \n]
+    set title [lindex $rows 0]
+    if {[string match {[*.]*} $title] || [string trim $title] eq ""} {
+        error "$source does not begin with a title line"
+    }
+    set head [list $title ".include [dict get $environment header]" \
+        ".include [dict get $environment netlist]"]
+    set body [string map [list {$ROOT} $root] [join [lrange $rows 1 end] \n]]
+    set channel [open $target w]
+    puts $channel [join [concat $head $lines [list $body]] \n]
+    close $channel
+    return $target
+}
+
+# run one deck in batch mode in its own folder
+proc nik::bench::run_batch {deck log} {
+    set here [pwd]
+    cd [file dirname $deck]
+    set status [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
+    cd $here
+    if {$status} { error "ngspice failed on $deck (see $log): $message" }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp {^\s*Error:} $line] || [string match "*simulation(s) aborted*" $line]} {
+            error "ngspice reported '[string trim $line]' in $log"
+        }
+    }
+    return $text
+}
+
+# take name = number figures from a log
+proc nik::bench::figures {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+proc nik::bench::figure {figures name source} {
+    if {![dict exists $figures $name]} { error "$source printed no $name" }
+    return [dict get $figures $name]
+}
+
+# search the 64 thresholds on the threshold deck
+# Returns the thresholds and the split that the ladder gave at the operating point.
+proc nik::bench::thresholds {environment code resolution tag} {
+    set directory [dict get $environment dir]
+    set bits {}
+    for {set bit 0} {$bit < 4} {incr bit} { lappend bits "split_b$bit=[expr {($code >> $bit) & 1}]" }
+    set deck [wrap_deck bench/nik_thresholds.sp [file join $directory $tag.sp] $environment \
+        [list ".param [join $bits { }]"]]
+    set log [open [file join $directory $tag.log] w]
+    set here [pwd]
+    cd $directory
+    set session [nik::thresholds::open_session $deck -log $log -save {vrp vrn vcm}]
+    cd $here
+
+    set status [catch {
+        nik::thresholds::command $session op
+        set values [nik::thresholds::point_values $session {vrp vrn vcm}]
+        set delta [expr {[dict get $values vrp] - [dict get $values vrn]}]
+        set common [dict get $values vcm]
+        set started [clock seconds]
+        set result [nik::thresholds::search \
+            [list nik::thresholds::measure $session $common] -resolution $resolution \
+            -progress [list nik::bench::step_report $tag]]
+        dict set result delta $delta
+        dict set result common $common
+        dict set result seconds [expr {[clock seconds] - $started}]
+    } message options]
+    nik::thresholds::close_session $session
+    close $log
+    if {$status} { return -options $options $message }
+    return $result
+}
+
+proc nik::bench::step_report {tag step open} {
+    say "$tag step $step, $open tiles open"
+}
+
+# statistics
+proc nik::bench::mean {values} {
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + $value}] }
+    return [expr {$sum / [llength $values]}]
+}
+
+proc nik::bench::sigma {values} {
+    set average [mean $values]
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + ($value - $average) ** 2}] }
+    return [expr {sqrt($sum / ([llength $values] - 1))}]
+}
+
+proc nik::bench::median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    if {$count == 0} { error "no values for a median" }
+    set middle [expr {$count / 2}]
+    if {$count % 2} { return [lindex $sorted $middle] }
+    return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# real-number model
+proc nik::bench::compile_model {directory} {
+    variable root
+    set binary [file join $directory nik_model.vvp]
+    exec iverilog -g2012 -Wall -o $binary [file join $root model nik_model.sv] \
+        [file join $root model nik_model_run.sv] [file join $root rtl nik_counter.sv] 2>@1
+    return $binary
+}
+
+# write one parameter file of the model
+proc nik::bench::write_params {file thetas gains deltas slice_noise common_noise seed} {
+    set channel [open $file w]
+    set slice 0
+    foreach theta $thetas gain $gains {
+        puts $channel [format "theta %d %.9e" $slice $theta]
+        puts $channel [format "gain %d %.9e" $slice $gain]
+        incr slice
+    }
+    set code 0
+    foreach delta $deltas {
+        puts $channel [format "delta %d %.9e" $code $delta]
+        incr code
+    }
+    puts $channel [format "slice_noise %.9e" $slice_noise]
+    puts $channel [format "common_noise %.9e" $common_noise]
+    puts $channel "seed $seed"
+    close $channel
+}
+
+# run the model and read what it wrote
+proc nik::bench::run_model {binary arguments out} {
+    file delete $out
+    if {[catch {exec vvp -n $binary {*}$arguments +out=$out} message]} {
+        error "the model failed: $message"
+    }
+    if {![file exists $out]} { error "the model wrote no $out" }
+    set channel [open $out]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# mean counts and high decisions of each level from a DC run of the model
+proc nik::bench::model_levels {text} {
+    set means {}
+    set ones {}
+    foreach line [split $text \n] {
+        if {[regexp {^level (\d+) (\S+) (\S+)$} $line -> index level mean]} {
+            lappend means $mean
+        } elseif {[regexp {^ones (\d+) (.*)$} $line -> index values]} {
+            lappend ones $values
+        }
+    }
+    if {[llength $means] == 0 || [llength $means] != [llength $ones]} {
+        error "the model's DC run holds [llength $means] levels and [llength $ones] decision rows"
+    }
+    return [list $means $ones]
+}
+
+# counts of a tone run of the model
+proc nik::bench::model_counts {text points} {
+    set counts {}
+    foreach line [split $text \n] {
+        if {[regexp {^count (\d+) (\d+)$} $line -> index count]} {
+            if {$index != [llength $counts]} { error "tone count $index out of order" }
+            lappend counts $count
+        }
+    }
+    if {[llength $counts] != $points} { error "the model's tone run holds [llength $counts] counts, not $points" }
+    return $counts
+}
