@@ -81,10 +81,13 @@ whole macro and of the revised plan added L1 to L7 and M1 to M5.
        rising edge of CLK has 0.55 ns left for the counter at ss_hot.
      - serious
      - CLKD is a port of the macro. COUNT is captured on the rising edge of
-       CLKD and changes after it. Its output delay from CLKD is to be
-       constrained in the counter's flow.
-     - Port table of the README. The output constraint waits for the
-       counter flow, which is listed as open.
+       CLKD and changes after it. The counter's flow constrains COUNT with
+       output delays of 1.5 ns (maximum) and -0.1 ns (minimum) from CLKD,
+       and D with input delays of 3.61 and 1.6 ns from the arrival measured
+       at the counter.
+     - Rows ``counter_setup``, ``counter_hold`` and ``counter_route``
+       (counter_flow bench, slow and fast Liberty corners with a 5 %
+       derate), and the port table of the README.
    * - C3
      - A trim that reads sigma 25 % low also lowers the model's test tone to
        1.5 sigma, which hides a third-harmonic reduction of 5.2 dB at 2 sigma.
@@ -92,8 +95,10 @@ whole macro and of the revised plan added L1 to L7 and M1 to M5.
      - The model's tone is twice the known sigma from which the threshold
        sets are drawn, at both codes. The trim's estimate only picks the
        split code.
-     - Rows ``sfdr`` and ``hd3_reduction``, once the model is built. The
-       model is listed as open.
+     - Rows ``sfdr`` and ``hd3_reduction`` (model bench, two seeds at every
+       corner). ``bench/model.tcl`` sets the tone from the drawn sigma and
+       uses the trim's result only as the code, and the trim's own tests
+       cover sets of known sigma at both ends of the range.
    * - L1
      - At ss, 1.08 V and 0 C with all four gates at 0.69 V the preamplifier
        tail works in triode (headroom -48 to -5 mV over 64 samples), so the
@@ -155,26 +160,64 @@ whole macro and of the revised plan added L1 to L7 and M1 to M5.
      - serious
      - The replica has 16 times the slice stack's area at the same current
        density. The macro keeps its block order (array, input network,
-       ladder, bias, clock), which the threshold deck is to repeat.
-     - Device sizes in ``analog/nik_bias.spice``. The threshold deck waits
-       for the model.
-
-Findings that wait for the model
---------------------------------
-
-The findings L3, L4, L7, M1, M2 and M5 concern the threshold deck, the
-agreement figure, the model bench and the third-harmonic statistic. None of
-these parts is built yet, so each finding stands with its part in
-``signoff/pending``:
-
-- L3: the agreement figure is taken in ``macro_dc``, which already runs the
-  macro deck, and the model bench does not repeat it.
-- L4: the threshold deck instantiates the 16 tiles that signoff supplies, in
-  the order of ``nik_array``.
-- L7: the agreement compares the macro deck at reltol=1e-3 with thresholds
-  found at the macro deck's tolerance; a miss is settled by one run at 1e-4.
-- M1: ``macro_dc`` searches the thresholds at split code 8.
-- M2: the threshold deck uses every reading of a step and is timed before
-  anything is built on it.
-- M5: the third-harmonic reduction is the level in counts at code zero less
-  the level at the trimmed code, with the same tone at both.
+       ladder, bias, clock), which the threshold deck repeats.
+     - Device sizes in ``analog/nik_bias.spice``. ``bench/nik_thresholds.sp``
+       keeps the macro's block order, and macro_dc lists each slice whose
+       decision differs between model and transistors.
+   * - L3
+     - Eight model runs that each repeat the macro deck would add about
+       200 core-minutes, and a fault aimed at the model another 200.
+     - serious
+     - The agreement is a figure of ``macro_dc``, which runs the macro deck,
+       the threshold deck at code 8 and the model at one seed. The model
+       bench runs the threshold deck at code zero, the ladder, one slice, the
+       noise deck and the model, and the fault ``ladder_vrn_on_vrp_tree`` is
+       aimed at it.
+     - CPU-time table of the README (L3_FIGURES).
+   * - L4
+     - A threshold deck of 64 separate slices draws other devices' mismatch
+       than the macro once the tile is extracted.
+     - serious
+     - ``bench/nik_thresholds.sp`` holds the 16 tiles that signoff supplies,
+       in the order of ``nik_array``, each with its own input through 50 ohm,
+       then the other blocks in the macro's order. It reads only the tiles'
+       ports.
+     - Row ``model_agreement`` and the list of differing slices that
+       macro_dc prints (L4_FIGURES).
+   * - L7
+     - The macro deck runs at reltol=1e-3, and a few millivolts of threshold
+       shift from the looser tolerance would bias its counts against
+       thresholds found at 1e-4.
+     - moderate
+     - The threshold deck runs at the macro deck's tolerance, and the
+       agreement compares the two directly. L7_FIX
+     - Row ``model_agreement`` at every corner.
+   * - M1
+     - Code-8 decisions compared with code-zero thresholds plus a modelled
+       split would miss 2 counts in about a third of the runs.
+     - serious
+     - macro_dc searches the thresholds at split code 8, to 1 mV, and the
+       model places each slice at its threshold found there. The model
+       bench keeps the code-zero search for sigma and the spectrum.
+     - Row ``model_agreement`` (macro_dc, two seeds at every corner).
+   * - M2
+     - The threshold deck's cost was taken from the slice: 40 steps of the
+       whole array cost 9 to 11 minutes.
+     - serious
+     - Every reading of a step narrows all four slices of its tile, and a
+       step's level is chosen to split the most open intervals. The search
+       ends at 1 mV in macro_dc and at 3 mV in the model bench. One deck was
+       timed at tt before anything was built on it, and the operating point
+       of each step goes straight to gmin stepping.
+     - Test cases ``thresholds_*`` (search on known thresholds, in at most
+       32 steps at 1 mV), the note on the threshold deck's time, and the
+       CPU-time table of the README (M2_FIGURES).
+   * - M5
+     - Taken relative to the fundamental, the median third-harmonic
+       reduction of 20 ideal sets falls under 6 dB in about 8 % of seed
+       groups.
+     - serious
+     - The reduction is the third harmonic's level in counts at code zero
+       less its level at the trimmed code, with the same tone at both.
+     - Row ``hd3_reduction`` (model bench), and the spectrum's test cases
+       ``spectrum_*``.

@@ -38,7 +38,21 @@ proc nik::bench::wrap_deck {source target environment {lines {}}} {
     }
     set head [list $title ".include [dict get $environment header]" \
         ".include [dict get $environment netlist]"]
-    set body [string map [list {$ROOT} $root] [join [lrange $rows 1 end] \n]]
+    # link each file under $ROOT into the run folder
+    # ngspice lowercases the deck's text, quoted paths too, so a project path with capitals
+    # would not be found. Each file gets a lowercase link beside the deck instead.
+    set body [join [lrange $rows 1 end] \n]
+    set links 0
+    while {[regexp -indices {\$ROOT/([^\s"\]]+)} $body match path]} {
+        set relative [string range $body {*}$path]
+        set file [file join $root $relative]
+        if {![file exists $file]} { error "$source names $relative, which does not exist" }
+        set link [file join [file dirname $target] root_link_$links]
+        file delete $link
+        file link -symbolic $link $file
+        set body [string replace $body {*}$match ./root_link_$links]
+        incr links
+    }
     set channel [open $target w]
     puts $channel [join [concat $head $lines [list $body]] \n]
     close $channel

@@ -99,3 +99,33 @@ foreach {name line} {model_params_garbled "theta 3 abc" model_params_unknown "of
         [file join $model_work bad.txt]} message]
     record $name $status "the model read '$line'"
 }
+
+# link a project file named in a deck under a lowercase name
+# ngspice lowercases the deck, so a link beside it must stand in for a path with capitals.
+set link_work [file join $work Model_Links]
+file mkdir $link_work
+set link_deck [file join $link_work source.sp]
+set channel [open $link_deck w]
+puts $channel "Stand-in title\n.model counter d_cosim sim_args=\[\"\$ROOT/rtl/nik_counter.sv\"\]\n.end"
+close $channel
+set link_environment [dict create header /dev/null netlist /dev/null]
+set saved_root $nik::bench::root
+set nik::bench::root $root
+set status [catch {
+    nik::bench::wrap_deck $link_deck [file join $link_work wrapped.sp] $link_environment
+    set channel [open [file join $link_work wrapped.sp]]
+    set wrapped [read $channel]
+    close $channel
+} message]
+record model_wrap_link [expr {!$status && [string match {*sim_args=\["./root_link_0"\]*} $wrapped]
+    && [file normalize [file readlink [file join $link_work root_link_0]]] eq [file normalize [file join $root rtl nik_counter.sv]]}] \
+    "wrapped deck: [expr {$status ? $message : $wrapped}]"
+
+# refuse a deck that names a project file that is missing
+set channel [open $link_deck w]
+puts $channel "Stand-in title\n.include \$ROOT/no/such.spice\n.end"
+close $channel
+set status [catch {nik::bench::wrap_deck $link_deck \
+    [file join $link_work wrapped.sp] $link_environment} message]
+record model_wrap_missing $status "a missing project file was linked"
+set nik::bench::root $saved_root
