@@ -69,8 +69,9 @@ vtn tn_src 0 pwl(0 {vref_mid+3.5*step}
 rtn tn_src tn 50
 
 * relax the tolerance for the long run
-* At reltol=1e-4 this deck does not finish within 30 minutes on one core. Decisions and counts
-* are logic levels, and the slice bench resolves thresholds at the tight tolerance.
+* At reltol=1e-4 this deck takes about three times as long (77 CPU-minutes at ff_cold). Note that
+* at ff_cold the looser tolerance moves the decisions of slices near their thresholds, by about
+* 10 mV rms in the threshold deck, so the model agreement there is taken at this tolerance.
 .option reltol=1e-3
 
 .control

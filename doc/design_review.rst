@@ -173,7 +173,8 @@ whole macro and of the revised plan added L1 to L7 and M1 to M5.
        bench runs the threshold deck at code zero, the ladder, one slice, the
        noise deck and the model, and the fault ``ladder_vrn_on_vrp_tree`` is
        aimed at it.
-     - CPU-time table of the README (L3_FIGURES).
+     - CPU-time table of the README: a macro_dc run takes 25 to 29 minutes with its
+       threshold search, a model run 6.3 to 8.4 minutes.
    * - L4
      - A threshold deck of 64 separate slices draws other devices' mismatch
        than the macro once the tile is extracted.
@@ -183,14 +184,21 @@ whole macro and of the revised plan added L1 to L7 and M1 to M5.
        then the other blocks in the macro's order. It reads only the tiles'
        ports.
      - Row ``model_agreement`` and the list of differing slices that
-       macro_dc prints (L4_FIGURES).
+       macro_dc prints. At ss_cold no slice decides differently at any level at
+       either seed, so both decks draw the same mismatch.
    * - L7
      - The macro deck runs at reltol=1e-3, and a few millivolts of threshold
        shift from the looser tolerance would bias its counts against
        thresholds found at 1e-4.
      - moderate
      - The threshold deck runs at the macro deck's tolerance, and the
-       agreement compares the two directly. L7_FIX
+       agreement compares the two directly. The agreement misses at ff_cold
+       (2.2 and 3.0 counts). Outside CI, the threshold deck of ff_cold seed 2
+       at reltol=1e-4 moved the thresholds by 9.7 mV rms from 1e-3, so the
+       tolerance is too loose there for both decks. With both decks at 1e-4
+       the agreement there is 1.5 counts. The row stays open until the macro
+       deck is light enough to run at that tolerance in CI (note on the model
+       agreement at ff_cold).
      - Row ``model_agreement`` at every corner.
    * - M1
      - Code-8 decisions compared with code-zero thresholds plus a modelled
@@ -211,7 +219,8 @@ whole macro and of the revised plan added L1 to L7 and M1 to M5.
        of each step goes straight to gmin stepping.
      - Test cases ``thresholds_*`` (search on known thresholds, in at most
        32 steps at 1 mV), the note on the threshold deck's time, and the
-       CPU-time table of the README (M2_FIGURES).
+       CPU-time table of the README (28 to 29 steps and 4.5 to 6.7 minutes at
+       1 mV, 22 to 24 steps and 4.2 to 5.7 minutes at 3 mV).
    * - M5
      - Taken relative to the fundamental, the median third-harmonic
        reduction of 20 ideal sets falls under 6 dB in about 8 % of seed

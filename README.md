@@ -18,35 +18,45 @@ Sixty-four slices compare the differential input with a shared reference. Their 
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 576aec3 on 2026-12-23, with the shared lock beside it and an empty HOME. It ran `signoff run` on both configurations, passed the lock check in each and ended with exit status 0. The four-slice tile is the netlist that signoff extracts from its drawn layout (capacitance only) in every bench that uses the tile: macro_dc, macro_tone, tile_delay, tile_kick and noise. The slice and preamp benches simulate one slice as schematic, with the capacitance that the extraction finds on each of its nets put beside it. The bias, ladder, input network and clock are schematic. Mismatch rows use the fixed seeds of the sign-off configuration.
+Every figure below is from one `.ci/run` on a clean clone of commit b9a1d32 on 2026-12-23, with the shared lock beside it and an empty HOME. It ran the tests (285 passed, 0 failed) and `signoff run` on both configurations, passed the lock check in each and ended with exit status 0. The four-slice tile is the netlist that signoff extracts from its drawn layout (capacitance only) in every bench that uses the tile: macro_dc, macro_tone, tile_delay, tile_kick, noise and model. The slice and preamp benches, and the slice deck inside the model bench, simulate one slice as schematic, with the capacitance that the extraction finds on each of its nets put beside it. The bias, ladder, input network and clock are schematic. Mismatch rows use the fixed seeds of the sign-off configuration. Figures of the model come from the real-number model, whose parameters that run took from the transistor decks at the same corner and seed.
 
-The macro configuration ends SIGNOFF OPEN, which is not a sign-off: every row in the table is met, and only the rows of parts not built yet stand open, each in `signoff/pending`. The tile configuration ends SIGNOFF PASS.
+The macro configuration ends SIGNOFF OPEN, which is not a sign-off: `model_agreement` misses at ff_cold and stands open in `signoff/pending`, and every other row is met. The tile configuration ends SIGNOFF PASS.
 
-| Row | Limit | Result | Corners | Bench |
-|---|---|---|---|---|
-| slice_sigma | 25 to 60 mV | 32.4 (ss_cold) to 43.0 mV | all four, 64 samples each | slice |
-| macro_monotonic | smallest rise at least 0 counts | 1 count (ss_hot, seed 1) to 2.4 counts | all four, two seeds | macro_dc |
-| macro_resolved | 0 slice-cycles | 0 in every run | all four, two seeds | macro_dc |
-| tone_amplitude | 18 to 36 counts | 27.3 and 30.2 counts | tt, two seeds | macro_tone |
-| tone_residual | at most 6 counts | 1.63 and 2.68 counts | tt, two seeds | macro_tone |
-| analog_power | at most 20 mW | 3.00 mW | tt, two seeds | macro_tone |
-| clock_to_output | at most 2.0 ns at ss_hot | 1.18 ns | ss_hot | tile_delay |
-| kickback | at most 2 mV (stretch 1 mV) | 0.11 to 0.29 mV (ff_cold) | all four | tile_kick |
-| tile_kickback | at most 2 mV, tile alone | met at all four corners (`signoff/nikspread_tile.toml`, SIGNOFF PASS) | all four | tile_kick |
-| common_noise | at most 200 uV rms | 41.1 to 48.1 uV rms, estimate from .noise | all four | noise |
-| preamp_bandwidth | at least 300 MHz | 369 (ss_cold) to 496 MHz | all four, 8 samples | preamp |
-| preamp_gain | 1.5 to 3 | 1.75 (ff_cold) to 2.73 (ss_cold) | all four, 8 samples | preamp |
-| preamp_current_cm | at most 10 % | 5.7 % (ss_cold) | all four, 8 samples | preamp |
-| preamp_gain_cm | at most 10 % | 5.2 % (ss_cold) | all four, 8 samples | preamp |
-| preamp_ratio_cm | at most 5 % | 3.7 % (ss_cold) | all four, 8 samples | preamp |
-| bias_phase_margin | at least 60 deg | 87.8 to 88.2 deg | all four | bias_loop |
-| bias_loop_gain | at least 26 dB | 39.6 to 44.9 dB | all four | bias_loop |
-| bias_start_ibias | at most 2000 ns | 993 to 995 ns | all four | bias_start |
-| bias_start_supply | at most 2000 ns | 876 to 938 ns | all four | bias_start |
-| bias_start_final | at most 1 % | under 0.0001 % | all four | bias_start |
-| tile_toggle | at most 2.0 ns | 0.46 to 1.18 ns (ss_hot) | all four | tile_delay |
+| Row | Limit | Result | Corners | Bench | From |
+|---|---|---|---|---|---|
+| slice_sigma | 25 to 60 mV | 32.4 (ss_cold) to 43.0 mV | all four, 64 samples each | slice | schematic slice |
+| macro_monotonic | smallest rise at least 0 counts | 1 count (ss_hot, seed 1) to 2.4 counts | all four, two seeds | macro_dc | extracted tile |
+| macro_resolved | 0 slice-cycles | 0 in every run | all four, two seeds | macro_dc | extracted tile |
+| model_agreement | at most 2 counts | **missed**: 2.2 and 3.0 counts at ff_cold; 2.0 at tt, 1.0 at ss_hot, 0.0 at ss_cold | all four, two seeds | macro_dc | extracted tile and model |
+| tone_amplitude | 18 to 36 counts | 27.3 and 30.2 counts | tt, two seeds | macro_tone | extracted tile |
+| tone_residual | at most 6 counts | 1.63 and 2.68 counts | tt, two seeds | macro_tone | extracted tile |
+| analog_power | at most 20 mW | 3.00 mW | tt, two seeds | macro_tone | extracted tile |
+| sfdr | at least 18 dB (stretch 24 dB) | 23.7 (ss_hot) to 24.8 dB; the stretch row is met in 3 of 8 runs | all four, two seeds | model | model |
+| hd3_reduction | at least 6 dB | 7.4 (ss_cold) to 9.5 dB | all four, two seeds | model | model |
+| clock_to_output | at most 2.0 ns at ss_hot | 1.18 ns | ss_hot | tile_delay | extracted tile |
+| kickback | at most 2 mV (stretch 1 mV) | 0.11 to 0.29 mV (ff_cold) | all four | tile_kick | extracted tile |
+| tile_kickback | at most 2 mV, tile alone | met at all four corners (`signoff/nikspread_tile.toml`, SIGNOFF PASS) | all four | tile_kick | extracted tile |
+| common_noise | at most 200 uV rms | 41.1 to 48.1 uV rms, estimate from .noise | all four | noise | extracted tile |
+| counter_bench | 0 failures | 0 (2,882 counts compared) | one run | counter_bench | RTL and model |
+| counter_reset | 0 unknown bits | 0 | one run | counter_bench | RTL and model |
+| counter_setup | at least 0 ns | 0.125 ns (slow Liberty corner) | one run, slow and fast | counter_flow | routed counter |
+| counter_hold | at least 0 ns | 0.110 ns (fast Liberty corner) | one run, slow and fast | counter_flow | routed counter |
+| counter_route | 0 markers | 0 | one run | counter_flow | routed counter |
+| preamp_bandwidth | at least 300 MHz | 369 (ss_cold) to 496 MHz | all four, 8 samples | preamp | schematic slice |
+| preamp_gain | 1.5 to 3 | 1.75 (ff_cold) to 2.73 (ss_cold) | all four, 8 samples | preamp | schematic slice |
+| preamp_current_cm | at most 10 % | 5.7 % (ss_cold) | all four, 8 samples | preamp | schematic slice |
+| preamp_gain_cm | at most 10 % | 5.2 % (ss_cold) | all four, 8 samples | preamp | schematic slice |
+| preamp_ratio_cm | at most 5 % | 3.7 % (ss_cold) | all four, 8 samples | preamp | schematic slice |
+| bias_phase_margin | at least 60 deg | 87.8 to 88.2 deg | all four | bias_loop | schematic |
+| bias_loop_gain | at least 26 dB | 39.6 to 44.9 dB | all four | bias_loop | schematic |
+| bias_start_ibias | at most 2000 ns | 993 to 995 ns | all four | bias_start | schematic |
+| bias_start_supply | at most 2000 ns | 876 to 938 ns | all four | bias_start | schematic |
+| bias_start_final | at most 1 % | under 0.0001 % | all four | bias_start | schematic |
+| tile_toggle | at most 2.0 ns | 0.46 to 1.18 ns (ss_hot) | all four | tile_delay | extracted tile |
 
-The drawn tile passes DRC with no error and matches its schematic in LVS (138 devices, 12 ports). It measures 41.6 by 147.5 um. Both planted faults are caught: `bias_half_replica` fails `preamp_gain_cm`, and `tile_reference_swap` fails the tile's LVS.
+The drawn tile passes DRC with no error and matches its schematic in LVS (138 devices, 12 ports). It measures 41.6 by 147.5 um. All four planted faults are caught: `bias_half_replica` fails `preamp_gain_cm`, `ladder_vrn_on_vrp_tree` (the VRN tree's last stage on the VRP tree's nodes) gives a split of 0 mV at every code and a third-harmonic reduction of 0.00 dB in the model bench at every corner and seed, `counter_drops_slice` fails `counter_bench`, and `tile_reference_swap` fails the tile's LVS.
+
+`model_agreement` misses at ff_cold because the decks' transient tolerance of reltol=1e-3 does not resolve the comparators' regeneration there. Outside CI, the threshold deck of ff_cold seed 2 gave thresholds 9.7 mV rms away (up to 50 mV) from the same deck at reltol=1e-4, while a repeat at 1e-3 gave the same thresholds to the last digit. With the macro deck at 1e-4 as well (77 CPU-minutes, about three times its CI cost) the agreement there is 1.5 counts. At ss_cold the model and the transistors agree on every slice at every level. The note "Model agreement at ff_cold and the transient tolerance" gives the runs.
 
 In one of the 2,560 operating points of the slice bench (ss_cold, sample 8, one bisection step) ngspice converged only through its transient fallback, which signoff notes. The bench's repeated first point moved by under 1 uV in that sample, so the mismatch draw and the preamplifier's operating point held there.
 
@@ -55,8 +65,14 @@ The benches print further figures that have no row:
 | Figure | Bench | Result |
 |---|---|---|
 | setup margin of D at the counter's input register | macro_dc | 1.39 ns (ss_hot, seed 2) to 2.19 ns |
+| slice-levels whose decision differs between model and transistors | macro_dc | 0 (ss_cold) to 12 (ff_cold) of 512 |
+| threshold search steps | macro_dc at 1 mV, model at 3 mV | 28 to 29, and 22 to 24 |
+| sigma of the 64 thresholds at code zero, 3 mV search | model | 27.1 (ss_cold) to 38.9 mV (ff_cold) |
+| gain ratio of the reference pair to the input pair | model | 0.987 to 1.027 |
+| slice noise at the input, preamplifier alone, 1 kHz to 1 GHz | model | 0.75 to 1.05 mV rms |
+| split codes chosen by the trim for the 20 drawn sets | model | 4 to 9 |
 
-Rows not listed here (the model's agreement, SFDR and third-harmonic reduction, the counter's bench, reset test and flow) are not built yet and stand in `signoff/pending`, with the other open items. Each block's shortest bench was also run at four crossings of the corners (slow and cold at 1.08 V, fast and hot at 1.08 V, slow transistors with low-corner passives, fast transistors with high-corner passives). The page "Crossings of the corners" tabulates them.
+Each block's shortest bench was also run at four crossings of the corners (slow and cold at 1.08 V, fast and hot at 1.08 V, slow transistors with low-corner passives, fast transistors with high-corner passives). The page "Crossings of the corners" tabulates them. The datasheet gives the macro's ports, operating conditions, trim and curves.
 
 ![Drawn tile](doc/nik_tile.png)
 
@@ -76,6 +92,19 @@ Run the tests of the measurement script, which `.ci/run` also calls:
 make test
 ```
 
+Run the model bench at typical (threshold deck at code zero, ladder, one slice, the noise deck, then the trim and the spectrum of 20 drawn threshold sets), and the counter's OpenROAD flow:
+
+```
+make model
+make counter-flow
+```
+
+Draw the datasheet's plots from a sign-off run of the macro configuration (it installs gnuplot when it is missing):
+
+```
+make plots PLOT_SPEC=build/signoff/nikspread/spec
+```
+
 Draw the tile from its script into `build/layout/nik_tile.gds`, and render its picture:
 
 ```
@@ -93,23 +122,29 @@ make slice-loads
 
 ## CPU time
 
-Each bench's runs were timed in the same `.ci/run`, on eight cores with one core for each run, from the start of ngspice to the end of its log (and of the post script, where there is one). The whole `.ci/run` took 53 minutes of wall time on 8 cores (`nproc` printed 8), against an aim of about 60. An earlier run of the same benches on the same machine, with other work beside it, took 62 minutes. The two macro decks take three quarters of the CPU time. The slice bench ran first (10 minutes), then the eight macro_dc runs filled the cores for 21 minutes, and the two macro_tone runs, which started as macro_dc ended, took the last 22 minutes with six cores idle once the short benches were done. The tile configuration then took 2 minutes.
+Each bench's runs were timed in the same `.ci/run`, on eight cores with one core for each run, from the start of ngspice or of the command to the end of its log (and of the post script, where there is one). Two single-core runs outside CI (the tolerance study of the model agreement) shared the machine for the first hour. The whole `.ci/run` took 90 minutes of wall time on 8 cores (`nproc` printed 8), against the 120-minute limit and an aim of about 60: 60 minutes for the rows of the macro configuration, 27 for its planted faults and 2 for the tile configuration. The slice bench ran first, then the eight macro_dc runs filled the cores for about 28 minutes, and the model, macro_tone and the short benches followed. The planted faults ran last, the one on the ladder with the model bench at all four corners and two seeds.
 
 | Bench | Runs | Time per run | Total |
 |---|---|---|---|
-| macro_dc | 8 (two seeds at four corners) | 19.0 to 21.1 min | 165 min |
-| macro_tone | 2 (two seeds at tt) | 20.4 min each | 41 min |
-| slice | 256 (64 samples at four corners) | 16 to 23 s, median 18 s | 78 min |
-| tile_kick | 4, and 4 more on the tile alone | 86 to 101 s | 13 min |
-| preamp | 32 (8 samples at four corners) | 4 to 7 s | 3 min |
-| noise | 4 | 30 to 56 s | 3 min |
-| bias_start | 4 | 39 to 40 s | 3 min |
-| tile_delay | 4 | 35 to 40 s | 3 min |
-| bias_loop | 4 | 3 to 7 s | under 0.5 min |
+| macro_dc | 8 (two seeds at four corners) | 25.1 to 29.0 min, of which the threshold search takes 4.5 to 6.7 min | 221 min |
+| macro_tone | 2 (two seeds at tt) | 22.1 and 22.4 min | 45 min |
+| model | 8 (two seeds at four corners) | 6.3 to 8.4 min, of which the threshold search takes 4.2 to 5.7 min | 55 min |
+| slice | 256 (64 samples at four corners) | 17 to 28 s, median 19 s | 84 min |
+| tile_kick | 4, and 4 more on the tile alone | 94 to 111 s | 14 min |
+| model, planted fault ladder_vrn_on_vrp_tree | 8 (two seeds at four corners) | 5.9 to 7.4 min | 53 min |
+| preamp | 32 (8 samples at four corners) | 4 to 8 s | 4 min |
+| noise | 4 | 34 to 62 s | 3 min |
+| bias_start | 4 | 43 to 45 s | 3 min |
+| tile_delay | 4 | 36 to 42 s | 3 min |
+| counter_flow | 1 | 113 s on two cores | 2 min |
+| bias_loop | 4 | 4 to 8 s | under 0.5 min |
+| counter_bench | 1 | 2 s | under 0.1 min |
+
+The threshold search is over the architecture's budget of 5 minutes at 3 mV in the model bench at ss_cold (5.7 min), and within its 7 minutes at 1 mV in macro_dc at every corner.
 
 ## Open items
 
-`signoff/pending` lists every row that is not built, and every part of the macro that does not exist yet: the real-number model with its threshold deck, the trim, the counter's bench and OpenROAD flow, the datasheet and two of the four planted faults. It also lists three budgets that miss at a crossing of the corners: the comparator's delay at ss_bcs, the preamplifier's gain at the fast, hot crossing and the slice spread at ff_wcs and ss_cold_low.
+`signoff/pending` lists what is not met. `model_agreement` misses at ff_cold (2.2 and 3.0 counts against 2), with its first attempt recorded. Three budgets miss at a crossing of the corners: the comparator's delay at ss_bcs, the preamplifier's gain at the fast, hot crossing and the slice spread at ff_wcs and ss_cold_low. Each row gives its best figure and its attempts.
 
 ## Blocks
 
@@ -125,7 +160,9 @@ Each bench's runs were timed in the same `.ci/run`, on eight cores with one core
 | nik_tile | analog/nik_tile.spice, layout/nik_tile.tcl | four slices (A, B, A, B), one clock driver, 0.55 pF on each reference line, drawn in Magic Tcl |
 | nik_array | analog/nik_array.spice | 16 tiles |
 | nikspread | analog/nikspread.spice | the macro, with the counter co-simulated through d_cosim |
-| nik_counter | rtl/nik_counter.sv | ones counter, input and output registers on CLKD, reset synchroniser |
+| nik_counter | rtl/nik_counter.sv, flow/counter_flow.tcl | ones counter, input and output registers on CLKD, reset synchroniser, and its OpenROAD flow with sg13g2_stdcell |
+| nik_model | model/nik_model.sv, model/nik_model_run.sv | real-number model of the macro around the counter's RTL, and the runner that the benches drive |
+| trim | trim/nik_trim.tcl | the tester's trim procedure |
 
 ## Ports
 

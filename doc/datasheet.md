@@ -33,7 +33,7 @@ Half of the slices (group A) see a reference of +delta and half (group B) see -d
 | VDD, VSS | supply | analog supply and ground |
 | VDDD | supply | counter supply |
 
-The count of the sample taken at a rising edge of CLK appears on COUNT after the second rising edge of CLKD that follows it. The first three counts after RST_N is released are not valid, nor is the first count after power-up, because the SR latches start in an arbitrary state. After a change of SPLIT, counts are not valid for 1 us while the reference lines settle. An input beyond the threshold range saturates the count at 0 or 64, and the count recovers one cycle after the input returns.
+The count of the sample taken at a rising edge of CLK appears on COUNT after the second rising edge of CLKD that follows it. The first three counts after RST_N is released are not valid, nor is the first count after power-up, because the SR latches start in an arbitrary state. After a change of SPLIT, counts are not valid for 1 us while the reference lines settle.
 
 The counter's flow constrains COUNT against CLKD at the processor's side with a maximum output delay of 1.5 ns (its setup and wiring) and a minimum of -0.1 ns (COUNT holds for 0.1 ns after CLKD rises).
 
@@ -49,21 +49,54 @@ puts "code [dict get $result code], sigma [dict get $result sigma] V, offset [di
 
 ## Performance
 
-RESULTS_TABLE
+Every figure is from the clean-clone `.ci/run` of commit b9a1d32 on 2026-12-23, with `signoff run` on `signoff/nikspread.toml` and `signoff/nikspread_tile.toml`. Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 100 C, resistors and capacitors wcs), ss_cold (ss, 1.08 V, 0 C, wcs) and ff_cold (ff, 1.32 V, 0 C, bcs). Seeds are the fixed mismatch samples of the sign-off configuration. "Extracted tile" means the four-slice tile as extracted from its layout (capacitance only) with the other blocks as schematic.
+
+| Row | Limit | Result | Worst corner | Corners and seeds | From |
+|---|---|---|---|---|---|
+| Slice threshold sigma | 25 to 60 mV | 32.4 to 43.0 mV | ss_cold | four corners, 64 seeds each | schematic slice |
+| Mean count monotonic, eight DC levels over +-120 mV | smallest rise at least 0 | 1.0 to 2.4 counts | ss_hot | four corners, 2 seeds | extracted tile |
+| Unresolved slices at the counter | 0 | 0 | | four corners, 2 seeds | extracted tile |
+| Model agreement, mean counts at the eight levels | at most 2 counts | 0.0 to 3.0 counts, **missed at ff_cold** (2.2 and 3.0) | ff_cold | four corners, 2 seeds | model and extracted tile |
+| Fundamental of an AC-coupled tone at 2 sigma, code 8 | 18 to 36 counts | 27.3 and 30.2 counts | | tt, 2 seeds | extracted tile |
+| Residual about the fitted sine | at most 6 counts | 1.63 and 2.68 counts | | tt, 2 seeds | extracted tile |
+| Analog power at 200 MS/s | at most 20 mW | 3.00 mW | | tt, 2 seeds | extracted tile |
+| SFDR, tone at 2 sigma, trimmed, median of 20 sets | at least 18 dB (stretch 24 dB) | 23.7 to 24.8 dB | ss_hot | four corners, 2 seeds | model |
+| Third harmonic at code zero less trimmed, median of 20 sets | at least 6 dB | 7.4 to 9.5 dB | ss_cold | four corners, 2 seeds | model |
+| Clock to latch output at 5 mV overdrive | at most 2.0 ns | 1.18 ns | ss_hot | ss_hot | extracted tile |
+| Clock to output, every slice toggling | at most 2.0 ns | 0.46 to 1.18 ns | ss_hot | four corners | extracted tile |
+| Kickback on a reference tap at the sampling instant | at most 2 mV (stretch 1 mV) | 0.11 to 0.29 mV | ff_cold | four corners | extracted tile |
+| Common noise, 1 kHz to 1 GHz | at most 200 uV rms | 41.1 to 48.1 uV rms | ss_hot | four corners | extracted tile, estimate from .noise |
+| Counter bench failures | 0 | 0 | | one run | RTL around the model |
+| Counter outputs unknown after reset | 0 | 0 | | one run | RTL around the model |
+| Counter setup slack at 200 MHz, 5 % derate | at least 0 ns | 0.125 ns | slow Liberty corner | one run | routed counter |
+| Counter hold slack, 5 % derate | at least 0 ns | 0.110 ns | fast Liberty corner | one run | routed counter |
+| Counter routing and antenna violations | 0 | 0 | | one run | routed counter |
+| Preamplifier bandwidth | at least 300 MHz | 369 to 496 MHz | ss_cold | four corners, 8 seeds | schematic slice |
+| Preamplifier gain | 1.5 to 3 | 1.75 to 2.73 | ff_cold, ss_cold | four corners, 8 seeds | schematic slice |
+| Pair current over 0.75 V +- 60 mV of common mode | at most 10 % | 5.7 % | ss_cold | four corners, 8 seeds | schematic slice |
+| Pair gain over the same common mode | at most 10 % | 5.2 % | ss_cold | four corners, 8 seeds | schematic slice |
+| Reference-to-input gain ratio over the same common mode | at most 5 % | 3.7 % | ss_cold | four corners, 8 seeds | schematic slice |
+| Tail-bias loop phase margin | at least 60 deg | 87.8 to 88.2 deg | ss_cold | four corners | schematic |
+| Tail-bias loop gain | at least 26 dB | 39.6 to 44.9 dB | ff_cold | four corners | schematic |
+| Tail current settled after IBIAS ramps from zero | at most 2000 ns | 993 to 995 ns | ss_hot | four corners | schematic |
+| Tail current settled after the supply ramps from zero | at most 2000 ns | 876 to 938 ns | ss_hot | four corners | schematic |
+| Tail current after start-up against the operating point | at most 1 % | under 0.0001 % | | four corners | schematic |
+
+The drawn tile passes DRC with no error and LVS with a match. Setup margin of the decision lines at the counter's input register is 1.39 ns or more (ss_hot) in the whole-macro DC runs.
 
 ## Typical curves
 
 ![Mean count against DC level](nik_count_levels.png)
 
-MEAN_COUNT_CAPTION
+Mean count of the macro against the DC level on TP and TN at split code 8, tt, seeds 1 and 2: transistors (extracted tile) from the macro deck of macro_dc, and the model placed at the thresholds that the threshold deck found at code 8 in the same run. The largest difference is 2.0 counts at both seeds.
 
 ![Spectrum of the coherent tone at code zero and trimmed](nik_spectrum.png)
 
-SPECTRUM_CAPTION
+Spectrum of the model's count for a coherent tone at twice the drawn sigma (bin 205 of 1,024), drawn set 0 at tt, seed 1 of the model bench. The trim chose code 5. The third harmonic falls from 4.57 counts at code zero to 2.97 counts at code 5. Over the 20 sets of that run the median SFDR is 24.4 dB and the median third-harmonic reduction 8.9 dB.
 
 ![Slice thresholds at code zero and at code 8](nik_thresholds.png)
 
-THRESHOLD_CAPTION
+The 64 slice thresholds of the extracted tiles at tt, seed 1, sorted within each group: at code zero from the model bench's 3 mV search (sigma 30.4 mV), and at code 8 from macro_dc's 1 mV search, where the groups move apart by 92.6 mV, twice the 39.6 mV split. Both searches run at reltol=1e-3. At ff_cold a search at 1e-4 moved the thresholds by 9.7 mV rms, so these thresholds carry that tolerance's error.
 
 ![Drawn four-slice tile](nik_tile.png)
 
@@ -88,4 +121,6 @@ In macro_dc the threshold deck searches at split code 8, the code of the macro d
 
 ## Open items
 
-OPEN_ITEMS
+- The model's agreement with the transistors misses at ff_cold (2.2 and 3.0 counts against 2). The decks' tolerance of reltol=1e-3 does not resolve the comparators' regeneration at that corner. With both decks at 1e-4, outside CI, the agreement at ff_cold seed 2 is 1.5 counts. It is listed in `signoff/pending` with its first attempt.
+- The comparator's 1.2 ns delay budget misses at the crossing ss_bcs (1.37 ns), the preamplifier's gain budget at ff_hot_low (1.30) and the slice spread budget of 32 to 50 mV at ff_wcs and ss_cold_low (29.1 and 29.3 mV). The rows' own limits hold there.
+- The stretch SFDR of 24 dB is met in 3 of the 8 model runs.
