@@ -35,10 +35,7 @@ say [format "%d steps in %d s, sigma %.2f mV" [dict get $search steps] [dict get
 if {[catch {
     set deck [nik::bench::wrap_deck bench/nik_ladder_codes.sp [file join $directory ladder.sp] $environment]
     set log [open [file join $directory ladder.log] w]
-    set here [pwd]
-    cd $directory
-    set session [nik::thresholds::open_session $deck -tiles 0 -log $log -save {vrp vrn}]
-    cd $here
+    set session [nik::bench::open_session $deck $log -tiles 0 -save {vrp vrn}]
     set deltas {}
     for {set code 0} {$code < 16} {incr code} {
         for {set bit 0} {$bit < 4} {incr bit} {

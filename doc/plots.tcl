@@ -12,6 +12,7 @@ namespace eval nik::plots {
     variable largest_count 64
 }
 source [file join $nik::plots::root model nik_spectrum.tcl]
+source [file join $nik::plots::root scripts nik_bench.tcl]
 
 proc nik::plots::say {text} {
     puts "plots: $text"
@@ -141,17 +142,6 @@ proc nik::plots::largest_difference {first second} {
     set largest 0.0
     foreach one $first other $second { set largest [expr {max($largest, abs($one - $other))}] }
     return $largest
-}
-
-proc nik::plots::mean {values} {
-    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
-}
-
-proc nik::plots::sigma {values} {
-    set average [mean $values]
-    set sum 0.0
-    foreach value $values { set sum [expr {$sum + ($value - $average) ** 2}] }
-    expr {sqrt($sum / ([llength $values] - 1))}
 }
 
 # corner and sample folder of a run
@@ -351,9 +341,9 @@ proc nik::plots::plot_thresholds {terminal path data} {
             set rank 0
             foreach value [lsort -real $values] { lappend rows [list [incr rank] $value] }
             append script [block $key$group $rows]
-            set means($key$group) [mean $values]
+            set means($key$group) [nik::bench::mean $values]
         }
-        set sigmas($key) [sigma $thresholds]
+        set sigmas($key) [nik::bench::sigma $thresholds]
     }
     append script [subst {
 set xlabel "rank within the group"

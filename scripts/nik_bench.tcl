@@ -94,6 +94,20 @@ proc nik::bench::figure {figures name source} {
     return [dict get $figures $name]
 }
 
+# open an ngspice session in its deck's folder
+# The pipe inherits the working folder, so files that the deck writes land beside it.
+proc nik::bench::open_session {deck log args} {
+    set here [pwd]
+    cd [file dirname $deck]
+    set status [catch {nik::thresholds::open_session $deck -log $log {*}$args} session options]
+    cd $here
+    if {$status} {
+        close $log
+        return -options $options $session
+    }
+    return $session
+}
+
 # search the 64 thresholds on the threshold deck
 # Returns the thresholds and the split that the ladder gave at the operating point.
 proc nik::bench::thresholds {environment code resolution tag} {
@@ -103,10 +117,7 @@ proc nik::bench::thresholds {environment code resolution tag} {
     set deck [wrap_deck bench/nik_thresholds.sp [file join $directory $tag.sp] $environment \
         [list ".param [join $bits { }]"]]
     set log [open [file join $directory $tag.log] w]
-    set here [pwd]
-    cd $directory
-    set session [nik::thresholds::open_session $deck -log $log -save {vrp vrn vcm}]
-    cd $here
+    set session [open_session $deck $log -save {vrp vrn vcm}]
 
     set status [catch {
         nik::thresholds::command $session op

@@ -141,8 +141,8 @@ plots_case plots_difference_first {
 
 # take the sample sigma of known values
 plots_case plots_sigma {
-    list mean [nik::plots::mean {2 4 4 4 5 5 7 9}] 5.0 \
-        sigma [format %.9f [nik::plots::sigma {2 4 4 4 5 5 7 9}]] [format %.9f [expr {sqrt(32.0 / 7)}]]
+    list mean [nik::bench::mean {2 4 4 4 5 5 7 9}] 5.0 \
+        sigma [format %.9f [nik::bench::sigma {2 4 4 4 5 5 7 9}]] [format %.9f [expr {sqrt(32.0 / 7)}]]
 }
 
 # skip a second DC sample that is absent
