@@ -68,11 +68,15 @@ vtn tn_src 0 pwl(0 {vref_mid+3.5*step}
 + {tl7} {vref_mid-2.5*step} {tl7+ramp} {vref_mid-3.5*step})
 rtn tn_src tn 50
 
-* relax the tolerance for the long run
-* At reltol=1e-4 this deck takes about three times as long (77 CPU-minutes at ff_cold). Note that
-* at ff_cold the looser tolerance moves the decisions of slices near their thresholds, by about
-* 10 mV rms in the threshold deck, so the model agreement there is taken at this tolerance.
-.option reltol=1e-3
+* relax the tolerance for the long run, but not the time step
+* At reltol=1e-4 this deck takes about three times as long (77 CPU-minutes at ff_cold). The
+* time step is what sets the comparators' decisions near their thresholds: with trtol at its
+* default of 7 the threshold deck moved them 9.4 mV rms at ff_cold, and trtol=1 brings them
+* within 1 mV of a search at reltol=1e-5. The threshold deck runs at the same tolerance.
+* KLU solves the same equations as the default sparse solver in about 30 % less time here: at
+* ff_cold, seed 2, 1043 s against 1485 s, with the same decisions at every level except one
+* cycle of a slice that sits on its level and decides high in 4 or 5 of its 10 cycles.
+.option reltol=1e-3 trtol=1 klu
 
 .control
 * save the decisions, both comparator outputs of every slice, clocks and count

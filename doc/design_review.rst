@@ -192,13 +192,16 @@ whole macro and of the revised plan added L1 to L7 and M1 to M5.
        thresholds found at 1e-4.
      - moderate
      - The threshold deck runs at the macro deck's tolerance, and the
-       agreement compares the two directly. The agreement misses at ff_cold
-       (2.2 and 3.0 counts). Outside CI, the threshold deck of ff_cold seed 2
-       at reltol=1e-4 moved the thresholds by 9.7 mV rms from 1e-3, so the
-       tolerance is too loose there for both decks. With both decks at 1e-4
-       the agreement there is 1.5 counts. The row stays open until the macro
-       deck is light enough to run at that tolerance in CI (note on the model
-       agreement at ff_cold).
+       agreement compares the two directly. At reltol=1e-3 the time step
+       that the default trtol of 7 allows moved the thresholds at ff_cold by
+       9.4 mV rms from a search at reltol=1e-5, and the agreement missed
+       there (2.2 and 3.0 counts). Both decks now run with trtol=1, which
+       brings the thresholds within 0.8 mV rms of that search at little
+       cost to the macro deck. The threshold deck also holds each SR latch
+       low in its operating point, which otherwise sits at the latch's
+       metastable point and put the thresholds 2.6 mV on average below the
+       running macro's (notes on the model agreement at ff_cold and on the
+       threshold deck's latch state).
      - Row ``model_agreement`` at every corner.
    * - M1
      - Code-8 decisions compared with code-zero thresholds plus a modelled

@@ -108,14 +108,48 @@ proc nik::bench::open_session {deck log args} {
     return $session
 }
 
+# hold each slice's SR latch low in the threshold deck's operating point
+# Both inputs of the NOR latch rest low in reset, so the operating point leaves every latch at
+# its metastable point, where the latch and its line buffer conduct through: at ff_cold the 64
+# slices draw 6.6 mA more than in the running macro and the supply sags 1.3 mV. A search of one
+# cycle from that point found the thresholds 2.6 mV below those read at the third of three
+# cycles at each level, the running macro's state. .ic holds q low and qb high in the
+# transient's operating point and releases them at its start, which puts the thresholds 0.3 mV
+# from those of the third cycle (q high would put them 1.0 mV above).
+# The extracted tile is flat, so the latch of slice 0 is xc0_q inside it, or xc0.q in the
+# schematic's comparator.
+proc nik::bench::latch_states {netlist tiles supply} {
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase {\n\.subckt\s+nik_tile\s[^\n]*\n(.*?)\n\.ends} "\n$text" -> body]} {
+        error "$netlist holds no nik_tile"
+    }
+    if {[regexp {(^|\s)xc0_q(\s|$)} $body] && [regexp {(^|\s)xc0_qb(\s|$)} $body]} {
+        set form {xt%d.xc%d_%s}
+    } elseif {[regexp -nocase -line {^\s*xc0\s.*\snik_comparator\s*$} $body]} {
+        set form {xt%d.xc%d.%s}
+    } else {
+        error "$netlist names no SR latch of slice 0 in nik_tile"
+    }
+    set lines {}
+    for {set tile 0} {$tile < $tiles} {incr tile} {
+        for {set slice 0} {$slice < 4} {incr slice} {
+            lappend lines [format ".ic v($form)=0 v($form)=%s" $tile $slice q $tile $slice qb $supply]
+        }
+    }
+    return $lines
+}
+
 # search the 64 thresholds on the threshold deck
 # Returns the thresholds and the split that the ladder gave at the operating point.
 proc nik::bench::thresholds {environment code resolution tag} {
     set directory [dict get $environment dir]
     set bits {}
     for {set bit 0} {$bit < 4} {incr bit} { lappend bits "split_b$bit=[expr {($code >> $bit) & 1}]" }
-    set deck [wrap_deck bench/nik_thresholds.sp [file join $directory $tag.sp] $environment \
-        [list ".param [join $bits { }]"]]
+    set lines [concat [list ".param [join $bits { }]"] \
+        [latch_states [dict get $environment netlist] 16 [dict get $environment vdd]]]
+    set deck [wrap_deck bench/nik_thresholds.sp [file join $directory $tag.sp] $environment $lines]
     set log [open [file join $directory $tag.log] w]
     set session [open_session $deck $log -save {vrp vrn vcm}]
 
