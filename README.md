@@ -18,21 +18,21 @@ Sixty-four slices compare the differential input with a shared reference. Their 
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit b9a1d32 on 2026-12-23, with the shared lock beside it and an empty HOME. It ran the tests (285 passed, 0 failed) and `signoff run` on both configurations, passed the lock check in each and ended with exit status 0. The four-slice tile is the netlist that signoff extracts from its drawn layout (capacitance only) in every bench that uses the tile: macro_dc, macro_tone, tile_delay, tile_kick, noise and model. The slice and preamp benches, and the slice deck inside the model bench, simulate one slice as schematic, with the capacitance that the extraction finds on each of its nets put beside it. The bias, ladder, input network and clock are schematic. Mismatch rows use the fixed seeds of the sign-off configuration. Figures of the model come from the real-number model, whose parameters that run took from the transistor decks at the same corner and seed.
+Every figure below is from one `.ci/run` on a clean clone of commit a89e7ef on 2026-12-23, with the shared lock beside it and an empty HOME. It ran the tests (293 passed, 0 failed) and `signoff run` on both configurations, passed the lock check in each and ended with exit status 0. The four-slice tile is the netlist that signoff extracts from its drawn layout (capacitance only) in every bench that uses the tile: macro_dc, macro_tone, tile_delay, tile_kick, noise and model. The slice and preamp benches, and the slice deck inside the model bench, simulate one slice as schematic, with the capacitance that the extraction finds on each of its nets put beside it. The bias, ladder, input network and clock are schematic. Mismatch rows use the fixed seeds of the sign-off configuration. Figures of the model come from the real-number model, whose parameters that run took from the transistor decks at the same corner and seed.
 
 The macro configuration ends SIGNOFF OPEN, which is not a sign-off: `model_agreement` misses at ff_cold and stands open in `signoff/pending`, and every other row is met. The tile configuration ends SIGNOFF PASS.
 
 | Row | Limit | Result | Corners | Bench | From |
 |---|---|---|---|---|---|
 | slice_sigma | 25 to 60 mV | 32.4 (ss_cold) to 43.0 mV | all four, 64 samples each | slice | schematic slice |
-| macro_monotonic | smallest rise at least 0 counts | 1 count (ss_hot, seed 1) to 2.4 counts | all four, two seeds | macro_dc | extracted tile |
+| macro_monotonic | smallest rise at least 0 counts | 1 count (ss_hot and ss_cold, both seeds) to 2.5 counts | all four, two seeds | macro_dc | extracted tile |
 | macro_resolved | 0 slice-cycles | 0 in every run | all four, two seeds | macro_dc | extracted tile |
-| model_agreement | at most 2 counts | **missed**: 2.2 and 3.0 counts at ff_cold; 2.0 at tt, 1.0 at ss_hot, 0.0 at ss_cold | all four, two seeds | macro_dc | extracted tile and model |
+| model_agreement | at most 2 counts | 0.0 (ss_hot, ss_cold) to 1.0 counts (tt, seed 2); 0.5 and 0.5 at ff_cold | all four, two seeds | macro_dc | extracted tile and model |
 | tone_amplitude | 18 to 36 counts | 27.3 and 30.2 counts | tt, two seeds | macro_tone | extracted tile |
 | tone_residual | at most 6 counts | 1.63 and 2.68 counts | tt, two seeds | macro_tone | extracted tile |
 | analog_power | at most 20 mW | 3.00 mW | tt, two seeds | macro_tone | extracted tile |
-| sfdr | at least 18 dB (stretch 24 dB) | 23.7 (ss_hot) to 24.8 dB; the stretch row is met in 3 of 8 runs | all four, two seeds | model | model |
-| hd3_reduction | at least 6 dB | 7.4 (ss_cold) to 9.5 dB | all four, two seeds | model | model |
+| sfdr | at least 18 dB (stretch 24 dB) | 23.9 (ss_cold) to 24.5 dB; the stretch row is met in 5 of 8 runs | all four, two seeds | model | model |
+| hd3_reduction | at least 6 dB | 7.1 (ff_cold) to 8.6 dB | all four, two seeds | model | model |
 | clock_to_output | at most 2.0 ns at ss_hot | 1.18 ns | ss_hot | tile_delay | extracted tile |
 | kickback | at most 2 mV (stretch 1 mV) | 0.11 to 0.29 mV (ff_cold) | all four | tile_kick | extracted tile |
 | tile_kickback | at most 2 mV, tile alone | met at all four corners (`signoff/nikspread_tile.toml`, SIGNOFF PASS) | all four | tile_kick | extracted tile |
@@ -56,7 +56,7 @@ The macro configuration ends SIGNOFF OPEN, which is not a sign-off: `model_agree
 
 The drawn tile passes DRC with no error and matches its schematic in LVS (138 devices, 12 ports). It measures 41.6 by 147.5 um. All four planted faults are caught: `bias_half_replica` fails `preamp_gain_cm`, `ladder_vrn_on_vrp_tree` (the VRN tree's last stage on the VRP tree's nodes) gives a split of 0 mV at every code and a third-harmonic reduction of 0.00 dB in the model bench at every corner and seed, `counter_drops_slice` fails `counter_bench`, and `tile_reference_swap` fails the tile's LVS.
 
-`model_agreement` misses at ff_cold because the decks' transient tolerance of reltol=1e-3 does not resolve the comparators' regeneration there. Outside CI, the threshold deck of ff_cold seed 2 gave thresholds 9.7 mV rms away (up to 50 mV) from the same deck at reltol=1e-4, while a repeat at 1e-3 gave the same thresholds to the last digit. With the macro deck at 1e-4 as well (77 CPU-minutes, about three times its CI cost) the agreement there is 1.5 counts. At ss_cold the model and the transistors agree on every slice at every level. The note "Model agreement at ff_cold and the transient tolerance" gives the runs.
+`model_agreement` is met at every corner and seed. It had missed at ff_cold (2.2 and 3.0 counts in the clean-clone CI run of b9a1d32) for two reasons, both in how the decks were run. The time step that ngspice's default trtol of 7 allows did not resolve the comparators' regeneration there: a threshold search at reltol=1e-3 lay 9.4 mV rms (up to 44 mV) from one at reltol=1e-5, and with trtol=1 it lies within 0.8 mV rms, as close as reltol=1e-4. And the threshold deck's operating point left every SR latch at its metastable point, which drew 6.6 mA through the latches and line buffers, let the supply sag 1.3 mV and put the thresholds 2.6 mV on average below those of the running macro. Both decks now run with trtol=1, the threshold deck holds each latch low by .ic in its operating point, and both use ngspice's KLU solver, which kept the cost within the budget. The notes "Model agreement at ff_cold and the transient tolerance" and "Threshold deck: SR latches at their metastable point" give the runs.
 
 In one of the 2,560 operating points of the slice bench (ss_cold, sample 8, one bisection step) ngspice converged only through its transient fallback, which signoff notes. The bench's repeated first point moved by under 1 uV in that sample, so the mismatch draw and the preamplifier's operating point held there.
 
@@ -144,7 +144,7 @@ The threshold search is over the architecture's budget of 5 minutes at 3 mV in t
 
 ## Open items
 
-`signoff/pending` lists what is not met. `model_agreement` misses at ff_cold (2.2 and 3.0 counts against 2), with its first attempt recorded. Three budgets miss at a crossing of the corners: the comparator's delay at ss_bcs, the preamplifier's gain at the fast, hot crossing and the slice spread at ff_wcs and ss_cold_low. Each row gives its best figure and its attempts.
+`signoff/pending` lists what is not met. Every row of the specification is met. Three budgets miss at a crossing of the corners: the comparator's delay at ss_bcs, the preamplifier's gain at the fast, hot crossing and the slice spread at ff_wcs and ss_cold_low. Each row gives its best figure and its attempts.
 
 ## Blocks
 
