@@ -122,25 +122,25 @@ make slice-loads
 
 ## CPU time
 
-Each bench's runs were timed in the same `.ci/run`, on eight cores with one core for each run, from the start of ngspice or of the command to the end of its log (and of the post script, where there is one). Two single-core runs outside CI (the tolerance study of the model agreement) shared the machine for the first hour. The whole `.ci/run` took 90 minutes of wall time on 8 cores (`nproc` printed 8), against the 120-minute limit and an aim of about 60: 60 minutes for the rows of the macro configuration, 27 for its planted faults and 2 for the tile configuration. The slice bench ran first, then the eight macro_dc runs filled the cores for about 28 minutes, and the model, macro_tone and the short benches followed. The planted faults ran last, the one on the ladder with the model bench at all four corners and two seeds.
+Each bench's runs were timed in the same `.ci/run`, on eight cores with one core for each run, from the first file of the run's folder to its last (the deck or command's start to the end of its log or post script). The whole `.ci/run` took 110 minutes of wall time on 8 cores (`nproc` printed 8), inside the 120-minute limit with little room, against an aim of about 60: 64 minutes for the rows of the macro configuration, 43 for its planted faults and 1 for the tile configuration. The slice bench ran first, then the eight macro_dc runs filled the cores for about 29 minutes, and the model, macro_tone and the short benches followed. The planted faults ran last, the one on the ladder with the model bench at all four corners and two seeds.
 
 | Bench | Runs | Time per run | Total |
 |---|---|---|---|
-| macro_dc | 8 (two seeds at four corners) | 25.1 to 29.0 min, of which the threshold search takes 4.5 to 6.7 min | 221 min |
-| macro_tone | 2 (two seeds at tt) | 22.1 and 22.4 min | 45 min |
-| model | 8 (two seeds at four corners) | 6.3 to 8.4 min, of which the threshold search takes 4.2 to 5.7 min | 55 min |
-| slice | 256 (64 samples at four corners) | 17 to 28 s, median 19 s | 84 min |
-| tile_kick | 4, and 4 more on the tile alone | 94 to 111 s | 14 min |
-| model, planted fault ladder_vrn_on_vrp_tree | 8 (two seeds at four corners) | 5.9 to 7.4 min | 53 min |
-| preamp | 32 (8 samples at four corners) | 4 to 8 s | 4 min |
-| noise | 4 | 34 to 62 s | 3 min |
-| bias_start | 4 | 43 to 45 s | 3 min |
-| tile_delay | 4 | 36 to 42 s | 3 min |
-| counter_flow | 1 | 113 s on two cores | 2 min |
-| bias_loop | 4 | 4 to 8 s | under 0.5 min |
+| macro_dc | 8 (two seeds at four corners) | 24.6 to 28.8 min, of which the threshold search takes 7.3 to 10.6 min | 211 min |
+| macro_tone | 2 (two seeds at tt) | 26.6 and 27.4 min | 54 min |
+| model | 8 (two seeds at four corners) | 9.2 to 13.1 min, of which the threshold search takes 6.6 to 10.1 min | 84 min |
+| slice | 256 (64 samples at four corners) | 18 to 28 s, median 21 s | 90 min |
+| tile_kick | 4 | 124 to 139 s | 9 min |
+| model, planted fault ladder_vrn_on_vrp_tree | 8 (two seeds at four corners) | 9.6 to 11.7 min | 84 min |
+| preamp | 32 (8 samples at four corners) | 5 to 9 s | 4 min |
+| noise | 4 | 42 to 74 s | 4 min |
+| bias_start | 4 | 55 to 66 s | 4 min |
+| tile_delay | 4 | 49 to 58 s | 4 min |
+| counter_flow | 1 | 116 s on two cores | 2 min |
+| bias_loop | 4 | 4 to 9 s | under 0.5 min |
 | counter_bench | 1 | 2 s | under 0.1 min |
 
-The threshold search is over the architecture's budget of 5 minutes at 3 mV in the model bench at ss_cold (5.7 min), and within its 7 minutes at 1 mV in macro_dc at every corner.
+The threshold search is over the architecture's budgets: 6.6 to 10.1 minutes at 3 mV in the model bench against 5, and 7.3 to 10.6 minutes at 1 mV in macro_dc against 7, longest at ss_cold. It costs more than before because trtol=1 takes finer time steps through each regeneration, which the model agreement at ff_cold needs. KLU took back the operating point's extra cost with the latches held, and cut the macro deck's own time by about a third, so macro_dc as a whole costs no more than before. macro_tone, whose deck did not change, took 26.6 and 27.4 minutes against 22.1 and 22.4 in the run of b9a1d32, and the planted faults took 43 minutes against 27, with the ladder fault's model runs at 9.6 to 11.7 minutes; the architecture's CPU section records that these machines differ by about a fifth from run to run.
 
 ## Open items
 
