@@ -80,6 +80,17 @@ proc bench_measure {deck {parameters none}} {
 
 # run ngspice on a deck in the work folder
 # Returns the exit status, the output and the figures printed as "name = value".
+# write a text file into the work folder, under a subfolder where the name has one
+proc work_file {name text} {
+    global work
+    set path [file join $work $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
 proc spice_run {name text} {
     global work
     set path [file join $work $name.sp]

@@ -2,16 +2,8 @@
 
 source [file join $root scripts nik_bench.tcl]
 
-proc write_text {name text} {
-    set path [file join $::work $name]
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-    return $path
-}
-
 # a flat extracted tile names the latch of slice 0 xc0_q and xc0_qb
-set extracted [write_text latch_extracted.spice [join {
+set extracted [work_file latch_extracted.spice [join {
     "* flat tile"
     ".subckt nik_comparator inp inn clk clkb d vdd vss"
     "xm13 q1 outn vdd vdd sg13_lv_pmos w=1.2u l=0.13u"
@@ -37,11 +29,11 @@ record latch_schematic [expr {[llength $lines] == 64
     && [lindex $lines 6] eq ".ic v(xt1.xc2.q)=0 v(xt1.xc2.qb)=1.08"}] "gave '[lindex $lines 6]'"
 
 # refuse a netlist without the tile, a tile without the latch, and a missing file
-set no_tile [write_text latch_no_tile.spice ".subckt nik_preamp a b\n.ends"]
+set no_tile [work_file latch_no_tile.spice ".subckt nik_preamp a b\n.ends"]
 record latch_no_tile [catch {nik::bench::latch_states $no_tile 16 1.2}] "read a netlist without nik_tile"
-set no_latch [write_text latch_no_latch.spice \
+set no_latch [work_file latch_no_latch.spice \
     ".subckt nik_tile vip vin\nX0 xc0_fn clk vss vss sg13_lv_nmos\n.ends"]
-record latch_no_latch [catch {nik::bench::latch_states $no_latch 16 1.2} message] \
+record latch_no_latch [catch {nik::bench::latch_states $no_latch 16 1.2}] \
     "read a tile without a latch"
 record latch_missing_file [catch {nik::bench::latch_states [file join $work none.spice] 16 1.2}] \
     "read a missing netlist"

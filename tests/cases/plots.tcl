@@ -4,13 +4,7 @@ source [file join $root doc plots.tcl]
 
 # write a file into the work folder
 proc plots_write {name lines} {
-    global work
-    set path [file join $work plots $name]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
+    return [work_file [file join plots $name] [join $lines \n]]
 }
 
 # lines of the DC bench log, levels, counts and model counts written with the highest index first
