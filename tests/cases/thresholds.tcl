@@ -132,3 +132,120 @@ set session [nik::thresholds::open_session $deck]
 set status [catch {nik::thresholds::measure $session 0.75 [lrepeat 16 0.0]} message]
 nik::thresholds::close_session $session
 record thresholds_session_missing_line $status "read a missing line: $message"
+
+# running search on a clocked stand-in array
+# Each decision is sampled by a switch while the clock is high and held on a capacitor while it
+# is low, so a reading at the pause gives the level of the cycle before it.
+proc clocked_array {path thresholds {broken 0}} {
+    set lines [list "Clocked stand-in array for the running search" "vsupply vdd 0 1.2" \
+        "vclk clk 0 pulse(0 1.2 100p 50p 50p 2.45n 5n)" \
+        ".model sample sw vt=0.6 vh=0.1 ron=1 roff=1e12"]
+    for {set tile 0} {$tile < 16} {incr tile} {
+        lappend lines "vp$tile vip$tile 0 0.75" "vn$tile vin$tile 0 0.75"
+        for {set position 0} {$position < 4} {incr position} {
+            set slice [expr {4 * $tile + $position}]
+            if {$broken && $slice == 17} { continue }
+            set threshold [lindex $thresholds $slice]
+            lappend lines "bc$slice c$slice 0 v = (v(vip$tile) - v(vin$tile) > $threshold) ? v(vdd) : 0"
+            lappend lines "s$slice c$slice d$slice clk 0 sample" "cd$slice d$slice 0 1p"
+        }
+    }
+    lappend lines ".end"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc running_session {deck stop} {
+    set session [nik::thresholds::open_session $deck -stop $stop]
+    return [nik::thresholds::running $session 5e-9 4e-9]
+}
+
+# find the known thresholds to half the resolution
+set deck [file join $work thresholds_clocked.sp]
+clocked_array $deck $known
+puts "running thresholds_running"
+set session [running_session $deck 240e-9]
+set status [catch {
+    nik::thresholds::search [list nik::thresholds::cycle $session 0.75] -resolution 6e-3
+} result]
+nik::thresholds::close_session $session
+if {$status} {
+    record thresholds_running 0 $result
+} else {
+    set error [largest_error [dict get $result thresholds] $known]
+    record thresholds_running [expr {$error <= 3e-3}] "largest error [format %.3f [expr {1e3 * $error}]] mV"
+    record thresholds_running_steps [expr {[dict get $result steps] <= 24}] "[dict get $result steps] steps"
+}
+
+# read the held decision of the level set before the cycle
+# A level set while paused must not reach the decisions read at that pause.
+set session [running_session $deck 240e-9]
+set status [catch {
+    set first [nik::thresholds::cycle $session 0.75 [lrepeat 16 0.3]]
+    nik::thresholds::set_levels $session 0.75 [lrepeat 16 -0.3]
+    set held [lindex [nik::thresholds::decisions $session] 1]
+    set second [nik::thresholds::cycle $session 0.75 [lrepeat 16 -0.3]]
+    list $first $held $second
+} result]
+nik::thresholds::close_session $session
+record thresholds_running_held [expr {!$status && $first eq [lrepeat 64 1] && $held eq [lrepeat 64 1]
+    && $second eq [lrepeat 64 0]}] "gave $result"
+
+# refuse a transient too short for the search
+set session [running_session $deck 12e-9]
+set status [catch {
+    nik::thresholds::search [list nik::thresholds::cycle $session 0.75] -resolution 6e-3
+} message]
+nik::thresholds::close_session $session
+record thresholds_running_short [expr {$status && [string match "*only 2 cycles*" $message]}] \
+    "gave '$message'"
+
+# refuse a transient that did not pause where it should
+set session [running_session $deck 40e-9]
+nik::thresholds::command $session "delete all"
+set status [catch {nik::thresholds::cycle $session 0.75 [lrepeat 16 0.0]} message]
+nik::thresholds::close_session $session
+record thresholds_running_no_pause [expr {$status && [string match "*paused at*" $message]}] \
+    "gave '$message'"
+
+# refuse a step before the session is prepared, and a pause beyond the period
+set session [nik::thresholds::open_session $deck -stop 40e-9]
+set unprepared [catch {nik::thresholds::cycle $session 0.75 [lrepeat 16 0.0]} message]
+set beyond [catch {nik::thresholds::running $session 5e-9 6e-9}]
+nik::thresholds::close_session $session
+record thresholds_running_unprepared [expr {$unprepared && $beyond}] "gave '$message'"
+
+# refuse a clocked stand-in with a missing decision line
+set deck [file join $work thresholds_clocked_missing.sp]
+clocked_array $deck $known 1
+set session [running_session $deck 40e-9]
+set status [catch {nik::thresholds::cycle $session 0.75 [lrepeat 16 0.0]} message]
+nik::thresholds::close_session $session
+record thresholds_running_missing_line [expr {$status && [string match "*d17*" $message]}] \
+    "gave '$message'"
+
+# refuse garbled values from ngspice
+# A stand-in for ngspice echoes its markers and answers every print with a word for d3.
+set fake [file join $work fake_ngspice.tcl]
+set channel [open $fake w]
+puts $channel {
+    while {[gets stdin line] >= 0} {
+        if {[regexp {^echo (.*)$} $line -> text]} {
+            puts $text
+        } elseif {[string match print* $line]} {
+            foreach name [lrange $line 1 end] {
+                puts "$name = [expr {[string first {d3[} $name] == 0 ? {garbled} : 1.2}]"
+            }
+        }
+        flush stdout
+    }
+}
+close $channel
+set channel [open [list | tclsh $fake] r+]
+fconfigure $channel -buffering line
+set session [dict create channel $channel tiles 16 stop 1e-9 step 50e-12 log ""]
+set status [catch {nik::thresholds::decisions $session} message]
+catch {close $channel}
+record thresholds_decisions_garbled [expr {$status && [string match "*garbled*d3*" $message]}] \
+    "gave '$message'"
