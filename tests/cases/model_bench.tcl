@@ -129,3 +129,44 @@ set status [catch {nik::bench::wrap_deck $link_deck \
     [file join $link_work wrapped.sp] $link_environment} message]
 record model_wrap_missing $status "a missing project file was linked"
 set nik::bench::root $saved_root
+
+# give the running search a clock of 50 % duty between the edges' middles
+set line [nik::bench::clock_line 5e-9]
+set fields [regexp -inline {pulse\((\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)} $line]
+lassign [lrange $fields 1 end] low high delay rise fall width period
+set duty [expr {($width + ($rise + $fall) / 2.0) / $period}]
+record model_clock_line [expr {[string match "vclk clk_src 0 *" $line] && $low == 0 && $high eq "{vdd}"
+    && $delay == 100e-12 && $rise == 50e-12 && abs($duty - 0.5) < 1e-9 && $period == 5e-9}] "gave '$line'"
+record model_clock_line_refused [catch {nik::bench::clock_line 50e-12}] "a 50 ps clock was written"
+
+# put the running clock in place of the threshold deck's own, and nothing else
+set environment [dict create header /dev/null netlist /dev/null]
+set plain [nik::bench::wrap_deck bench/nik_thresholds.sp [file join $work plain.sp] $environment]
+set running [nik::bench::wrap_deck bench/nik_thresholds.sp [file join $work running.sp] $environment \
+    {} [dict create vclk $line]]
+set plain_rows [split [read [set channel [open $plain]]] \n]
+close $channel
+set running_rows [split [read [set channel [open $running]]] \n]
+close $channel
+set changed {}
+foreach a $plain_rows b $running_rows {
+    if {$a ne $b} { lappend changed $a $b }
+}
+record model_wrap_replaced [expr {[llength $plain_rows] == [llength $running_rows]
+    && [llength $changed] == 2 && [string match "vclk clk_src 0 pwl(*" [lindex $changed 0]]
+    && [lindex $changed 1] eq $line}] "changed [join $changed { to }]"
+
+# refuse a replacement that names no line or several
+set rows {"vclk a 0 1" "rclk a b 50" "* vclk note" "VCLK2 c 0 1"}
+set replaced [nik::bench::replace_lines $rows {rclk {rclk a b 25}} test]
+record model_replace_lines [expr {$replaced eq {{vclk a 0 1} {rclk a b 25} {* vclk note} {VCLK2 c 0 1}}}] \
+    "gave $replaced"
+record model_replace_missing [catch {nik::bench::replace_lines $rows {vclk3 {vclk3 c 0 1}} test}] \
+    "a missing line was replaced"
+record model_replace_twice [catch {nik::bench::replace_lines [concat $rows {{vclk d 0 1}}] \
+    {vclk {vclk c 0 1}} test}] "one of two lines was replaced"
+
+# refuse an unknown option of the threshold search
+set status [catch {nik::bench::thresholds {} 0 6e-3 none -cycles 20} message]
+record model_thresholds_option [expr {$status && [string match "*unknown option -cycles*" $message]}] \
+    "gave '$message'"
