@@ -21,9 +21,11 @@ if {[catch {nik::bench::environment} environment]} { fail $environment }
 set directory [dict get $environment dir]
 set vddd [dict get $environment vddd]
 
-# search the thresholds at code zero
+# search the thresholds at code zero, one cycle a step in one running transient
+# The model takes only sigma and the set of thresholds, so a 6 mV resolution and each slice's
+# previous decision carried into its next reading are accepted here, never in macro_dc.
 say "threshold deck at code 0, [dict get $environment corner], seed [dict get $environment seed]"
-if {[catch {nik::bench::thresholds $environment 0 3e-3 thresholds} search]} {
+if {[catch {nik::bench::thresholds $environment 0 6e-3 thresholds -running 1} search]} {
     fail "threshold search: $search"
 }
 set thresholds [dict get $search thresholds]
