@@ -12,11 +12,13 @@ proc fail {message} {
 if {[catch {nik::bench::environment} environment]} { fail $environment }
 set directory [dict get $environment dir]
 
-# search the thresholds at code zero, one cycle a step in one running transient
-# The model takes only sigma and the set of thresholds, so a 6 mV resolution and each slice's
-# previous decision carried into its next reading are accepted here, never in macro_dc.
+# search the thresholds at code zero, to 6 mV
+# The model takes only sigma and the set of thresholds from this search. At tt, seeds 1 and 2,
+# 6 mV took 20 steps against 24 at 3 mV, moved no threshold by more than 1.0 mV and sigma by
+# +0.07 and -0.09 mV. Every step still starts from the operating point with the latches low:
+# one transient that ran on, a step a cycle, moved sigma by +0.7 mV at seed 1 and saved no time.
 say "threshold deck at code 0, [dict get $environment corner], seed [dict get $environment seed]"
-if {[catch {nik::bench::thresholds $environment 0 6e-3 thresholds -running 1} search]} {
+if {[catch {nik::bench::thresholds $environment 0 6e-3 thresholds} search]} {
     fail "threshold search: $search"
 }
 set thresholds [dict get $search thresholds]

@@ -3,12 +3,6 @@
 namespace eval nik::bench {
     namespace export say
     variable root [file normalize [file join [file dirname [info script]] ..]]
-
-    # running search: 200 MHz clock, a pause a cycle, at most the search's 48 steps
-    # The pause comes 4.0 ns into each cycle. At ss_cold and ss_hot the comparators' outputs are
-    # back below 10 % of the supply 3.7 ns in, so every decision is held in its SR latch, and
-    # the new levels then have 1.8 ns before the tiles' next rising edge.
-    variable running [dict create period 5e-9 pause 4e-9 cycles 48]
 }
 source [file join $nik::bench::root scripts nik_thresholds.tcl]
 
@@ -32,8 +26,7 @@ proc nik::bench::environment {} {
 }
 
 # write a deck with the kit and the cells after its title
-# Each element of replacements is written in place of the deck's line of the same name.
-proc nik::bench::wrap_deck {source target environment {lines {}} {replacements {}}} {
+proc nik::bench::wrap_deck {source target environment {lines {}}} {
     variable root
     set channel [open [file join $root $source]]
     set text [read $channel]
@@ -48,7 +41,7 @@ proc nik::bench::wrap_deck {source target environment {lines {}} {replacements {
     # link each file under $ROOT into the run folder
     # ngspice lowercases the deck's text, quoted paths too, so a project path with capitals
     # would not be found. Each file gets a lowercase link beside the deck instead.
-    set body [join [replace_lines [lrange $rows 1 end] $replacements $source] \n]
+    set body [join [lrange $rows 1 end] \n]
     set links 0
     while {[regexp -indices {\$ROOT/([^\s"\]]+)} $body match path]} {
         set relative [string range $body {*}$path]
@@ -64,23 +57,6 @@ proc nik::bench::wrap_deck {source target environment {lines {}} {replacements {
     puts $channel [join [concat $head $lines [list $body]] \n]
     close $channel
     return $target
-}
-
-# put each replacement line in place of the deck's element of that name
-proc nik::bench::replace_lines {rows replacements source} {
-    dict for {name line} $replacements {
-        set found 0
-        set index 0
-        foreach row $rows {
-            if {[string equal -nocase [lindex [split [string trim $row]] 0] $name]} {
-                lset rows $index $line
-                incr found
-            }
-            incr index
-        }
-        if {$found != 1} { error "$source holds $found lines named $name, not one" }
-    }
-    return $rows
 }
 
 # run one deck in batch mode in its own folder
@@ -166,32 +142,16 @@ proc nik::bench::latch_states {netlist tiles supply} {
 }
 
 # search the 64 thresholds on the threshold deck
-# Returns the thresholds and the split that the ladder gave at the operating point. By default
-# every step is one cycle from the operating point. With -running 1 the search runs on in one
-# transient on a periodic clock, a step a cycle, so each slice starts a cycle from its previous
-# decision.
-proc nik::bench::thresholds {environment code resolution tag args} {
-    variable running
-    array set option {-running 0}
-    foreach {key value} $args {
-        if {![info exists option($key)]} { error "unknown option $key" }
-        set option($key) $value
-    }
+# Returns the thresholds and the split that the ladder gave at the operating point.
+proc nik::bench::thresholds {environment code resolution tag} {
     set directory [dict get $environment dir]
     set bits {}
     for {set bit 0} {$bit < 4} {incr bit} { lappend bits "split_b$bit=[expr {($code >> $bit) & 1}]" }
     set lines [concat [list ".param [join $bits { }]"] \
         [latch_states [dict get $environment netlist] 16 [dict get $environment vdd]]]
-    set replacements {}
-    set session_options {}
-    if {$option(-running)} {
-        dict set replacements vclk [clock_line [dict get $running period]]
-        set session_options [list -stop [expr {[dict get $running cycles] * [dict get $running period]}]]
-    }
-    set deck [wrap_deck bench/nik_thresholds.sp [file join $directory $tag.sp] $environment $lines \
-        $replacements]
+    set deck [wrap_deck bench/nik_thresholds.sp [file join $directory $tag.sp] $environment $lines]
     set log [open [file join $directory $tag.log] w]
-    set session [open_session $deck $log -save {vrp vrn vcm} {*}$session_options]
+    set session [open_session $deck $log -save {vrp vrn vcm}]
 
     set status [catch {
         nik::thresholds::command $session op
@@ -199,16 +159,8 @@ proc nik::bench::thresholds {environment code resolution tag args} {
         set delta [expr {[dict get $values vrp] - [dict get $values vrn]}]
         set common [dict get $values vcm]
         set started [clock seconds]
-        if {$option(-running)} {
-            set session [nik::thresholds::running $session [dict get $running period] \
-                [dict get $running pause]]
-            set measure [list nik::thresholds::cycle $session $common]
-            set limit [list -steps [dict get $running cycles]]
-        } else {
-            set measure [list nik::thresholds::measure $session $common]
-            set limit {}
-        }
-        set result [nik::thresholds::search $measure -resolution $resolution {*}$limit \
+        set result [nik::thresholds::search \
+            [list nik::thresholds::measure $session $common] -resolution $resolution \
             -progress [list nik::bench::step_report $tag]]
         dict set result delta $delta
         dict set result common $common
@@ -218,18 +170,6 @@ proc nik::bench::thresholds {environment code resolution tag args} {
     close $log
     if {$status} { return -options $options $message }
     return $result
-}
-
-# clock of the running search: the threshold deck's edge, repeated at 50 % duty
-# The edges take 50 ps from 100 ps on, as in the deck, so the first cycle is the single-cycle
-# search's step. The width is counted between the edges' middles.
-proc nik::bench::clock_line {period} {
-    if {![string is double -strict $period] || $period <= 100e-12} {
-        error "the clock period must be a time above 100 ps, not '$period'"
-    }
-    set width [expr {$period / 2.0 - 50e-12}]
-    return [format "vclk clk_src 0 pulse(0 {vdd} %.6e %.6e %.6e %.6e %.6e)" 100e-12 50e-12 50e-12 \
-        $width $period]
 }
 
 proc nik::bench::step_report {tag step open} {

@@ -2,7 +2,6 @@
 
 namespace eval nik::thresholds {
     variable slices_per_tile 4
-    variable cycles
 }
 
 # score a level by what it tells about the open intervals around it
@@ -158,29 +157,22 @@ proc nik::thresholds::open_session {deck args} {
 }
 
 proc nik::thresholds::close_session {session} {
-    variable cycles
     set channel [dict get $session channel]
-    unset -nocomplain cycles($channel)
     puts $channel quit
     catch {close $channel}
 }
 
 # send one command and collect its output up to a marker
-# A transient that reaches a stop reports the pause as an analysis error, with the text of the
-# last message that ngspice kept (often the operating point's gmin stepping). With pause set,
-# that report is taken as the pause once the stop's own line has come.
-proc nik::thresholds::command {session text {pause 0}} {
+proc nik::thresholds::command {session text} {
     set channel [dict get $session channel]
     puts $channel $text
     puts $channel "echo nik_marker_end"
     set lines {}
-    set paused 0
     while 1 {
         if {[gets $channel line] < 0} { error "ngspice ended during '$text'" }
         if {[dict get $session log] ne ""} { puts [dict get $session log] $line }
         if {[string trim $line] eq "nik_marker_end"} { break }
-        if {$pause && [string match "*condition met: stop*" $line]} { set paused 1 }
-        if {[regexp {^\s*(Error|error):} $line] || ([string match "*doAnalyses*" $line] && !$paused)
+        if {[regexp {^\s*(Error|error):} $line] || [string match "*doAnalyses*" $line]
                 || [string match "*simulation(s) aborted*" $line]} {
             error "ngspice: $line (during '$text')"
         }
@@ -194,9 +186,6 @@ proc nik::thresholds::final_values {session names} {
     set expressions [lmap name $names { string cat $name {[length(} $name {)-1]} }]
     set values [dict create]
     foreach line [command $session "print [join $expressions { }]"] {
-        if {[regexp {vector (\S+) is not available} $line -> name]} {
-            error "ngspice holds no vector $name"
-        }
         if {[regexp {^(\S+)\[length\(\S+\)-1\]\s*=\s*(\S+)$} [string trim $line] -> name value]} {
             if {![string is double -strict $value]} { error "ngspice printed '$value' for $name" }
             dict set values $name $value
@@ -223,8 +212,8 @@ proc nik::thresholds::point_values {session names} {
     return $values
 }
 
-# set each tile's level on its pair of sources around the common mode
-proc nik::thresholds::set_levels {session common levels} {
+# one search step: set each tile's level, run one cycle from the operating point, read
+proc nik::thresholds::measure {session common levels} {
     set tiles [dict get $session tiles]
     if {[llength $levels] != $tiles} { error "[llength $levels] levels for $tiles tiles" }
     set tile 0
@@ -233,14 +222,15 @@ proc nik::thresholds::set_levels {session common levels} {
         command $session "alter vn$tile dc = [expr {$common - $level / 2.0}]"
         incr tile
     }
-}
+    set stop [dict get $session stop]
+    command $session "tran [dict get $session step] $stop"
 
-# read every decision line at the present time against the supply
-proc nik::thresholds::decisions {session} {
-    set tiles [dict get $session tiles]
     set names {time vdd}
     for {set slice 0} {$slice < 4 * $tiles} {incr slice} { lappend names d$slice }
     set values [final_values $session $names]
+    if {[dict get $values time] < 0.999 * $stop} {
+        error "the transient ended at [dict get $values time] s, before $stop s"
+    }
     set supply [dict get $values vdd]
     set decisions {}
     for {set slice 0} {$slice < 4 * $tiles} {incr slice} {
@@ -252,67 +242,6 @@ proc nik::thresholds::decisions {session} {
         } else {
             lappend decisions u
         }
-    }
-    return [list [dict get $values time] $decisions]
-}
-
-# one search step: set each tile's level, run one cycle from the operating point, read
-proc nik::thresholds::measure {session common levels} {
-    set_levels $session $common $levels
-    set stop [dict get $session stop]
-    command $session "tran [dict get $session step] $stop"
-    lassign [decisions $session] time decisions
-    if {$time < 0.999 * $stop} {
-        error "the transient ended at $time s, before $stop s"
-    }
-    return $decisions
-}
-
-# prepare one transient that pauses once a cycle
-# Every pause is a stop at an exact time, which ngspice turns into a breakpoint only when the
-# transient starts, so all of them are set before the first cycle. The transient's length is
-# the stop given to open_session.
-proc nik::thresholds::running {session period pause} {
-    variable cycles
-    foreach {name value} [list period $period pause $pause] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "the $name must be a positive time, not '$value'"
-        }
-    }
-    if {$pause >= $period} { error "the pause at $pause s lies beyond the period of $period s" }
-    set count [expr {int(floor(([dict get $session stop] - $pause) / $period)) + 1}]
-    if {$count < 1} { error "the transient of [dict get $session stop] s holds no pause" }
-    for {set cycle 0} {$cycle < $count} {incr cycle} {
-        command $session "stop when time = [format %.6e [expr {$cycle * $period + $pause}]]"
-    }
-    set cycles([dict get $session channel]) 0
-    dict set session period $period
-    dict set session pause $pause
-    dict set session cycles $count
-    return $session
-}
-
-# one search step of the running transient
-# The levels are set while the transient is paused after a cycle's decisions are held, so they
-# settle during the rest of that cycle. The first cycle starts from the operating point.
-proc nik::thresholds::cycle {session common levels} {
-    variable cycles
-    set channel [dict get $session channel]
-    if {![info exists cycles($channel)]} { error "the session was not prepared to run on" }
-    if {$cycles($channel) >= [dict get $session cycles]} {
-        error "the transient holds only [dict get $session cycles] cycles"
-    }
-    set_levels $session $common $levels
-    if {$cycles($channel) == 0} {
-        command $session "tran [dict get $session step] [dict get $session stop]" 1
-    } else {
-        command $session resume 1
-    }
-    set pause [expr {$cycles($channel) * [dict get $session period] + [dict get $session pause]}]
-    incr cycles($channel)
-    lassign [decisions $session] time decisions
-    if {abs($time - $pause) > 1e-3 * [dict get $session step]} {
-        error "the transient paused at $time s, not at $pause s"
     }
     return $decisions
 }
