@@ -17,10 +17,29 @@ if {[catch {nik::bench::environment} environment]} { fail $environment }
 set directory [dict get $environment dir]
 set root $nik::bench::root
 
-# run the macro deck and measure its levels
+# start the macro deck
+# The threshold search needs nothing from the macro deck, so it runs beside it, which keeps
+# the whole run within the time of the macro deck alone.
 say "macro deck at [dict get $environment corner], seed [dict get $environment seed]"
 set deck [nik::bench::wrap_deck bench/macro_dc.sp [file join $directory macro_dc.sp] $environment]
-if {[catch {nik::bench::run_batch $deck [file join $directory macro_dc.log]} message]} { fail $message }
+if {[catch {nik::bench::start_batch $deck [file join $directory macro_dc.log]} macro_batch]} {
+    fail $macro_batch
+}
+
+# search the thresholds at the macro deck's split code
+say "threshold deck at code $split_code"
+if {[catch {nik::bench::thresholds $environment $split_code 1e-3 thresholds} search]} {
+    nik::bench::stop_batch $macro_batch
+    fail "threshold search: $search"
+}
+set thresholds [dict get $search thresholds]
+set delta [dict get $search delta]
+say [format "%d steps in %d s, split %.2f mV" [dict get $search steps] [dict get $search seconds] \
+    [expr {1e3 * $delta}]]
+
+# measure the macro deck's levels
+if {[catch {nik::bench::finish_batch $macro_batch} message]} { fail $message }
+say "macro deck done"
 set decisions_file [file join $directory macro_decisions.txt]
 if {[catch {
     exec tclsh [file join $root scripts nik_measure.tcl] dc --preamble 2 --levels 8 --settle $settle \
@@ -46,16 +65,6 @@ foreach line [split [string trim [read $channel]] \n] {
 }
 close $channel
 if {[llength $macro_ones] != 8} { fail "$decisions_file holds [llength $macro_ones] levels, not 8" }
-
-# search the thresholds at the macro deck's split code
-say "threshold deck at code $split_code"
-if {[catch {nik::bench::thresholds $environment $split_code 1e-3 thresholds} search]} {
-    fail "threshold search: $search"
-}
-set thresholds [dict get $search thresholds]
-set delta [dict get $search delta]
-say [format "%d steps in %d s, split %.2f mV" [dict get $search steps] [dict get $search seconds] \
-    [expr {1e3 * $delta}]]
 
 # place each slice at its threshold found at this code
 # The model subtracts s g delta(k) from theta, so theta is stored with that term added back.

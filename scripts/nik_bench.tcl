@@ -61,11 +61,27 @@ proc nik::bench::wrap_deck {source target environment {lines {}}} {
 
 # run one deck in batch mode in its own folder
 proc nik::bench::run_batch {deck log} {
+    return [finish_batch [start_batch $deck $log]]
+}
+
+# start one deck in batch mode in its own folder, and go on
+proc nik::bench::start_batch {deck log} {
+    set log [file normalize $log]
     set here [pwd]
     cd [file dirname $deck]
-    set status [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
+    set status [catch {open [list |ngspice -b [file tail $deck] > $log 2>@1] w} channel]
     cd $here
-    if {$status} { error "ngspice failed on $deck (see $log): $message" }
+    if {$status} { error "cannot start ngspice on $deck: $channel" }
+    return [dict create channel $channel deck $deck log $log]
+}
+
+# wait for a started deck and check its log
+proc nik::bench::finish_batch {batch} {
+    set deck [dict get $batch deck]
+    set log [dict get $batch log]
+    if {[catch {close [dict get $batch channel]} message]} {
+        error "ngspice failed on $deck (see $log): $message"
+    }
     set channel [open $log]
     set text [read $channel]
     close $channel
@@ -75,6 +91,13 @@ proc nik::bench::run_batch {deck log} {
         }
     }
     return $text
+}
+
+# stop a started deck
+proc nik::bench::stop_batch {batch} {
+    set channel [dict get $batch channel]
+    catch {exec kill {*}[pid $channel]}
+    catch {close $channel}
 }
 
 # take name = number figures from a log
