@@ -2,15 +2,20 @@ Nikspread slice threshold and tail headroom
 
 .include bench/nik_supplies.spice
 
-* sample at 1 ns, read before the next edge
+* sample at 1 ns, read 2.4 ns later, before the clock falls
 * Read the first decision after the operating point. A two-cycle version of this deck, which
 * read the second decision at the same input, put the nominal tt threshold 2.5 mV higher
 * (+1.3 against -1.2 mV), so the previous decision moves the next threshold by that much.
+* The tile's clock-to-output time is at most 1.18 ns at the four corners, so the decision is
+* in the SR latch by the read, as in the threshold deck. The transient ends 50 ps after it:
+* the 20 ps step is also the largest, so the 2.5 ns that followed until the next edge cost
+* about two fifths of each transient and changed no threshold of eight samples at tt and ss_cold.
 .param tclk=5n tfirst=1n vdiff=0
-.csparam tstop={tfirst+tclk}
-.csparam tread={tfirst+tclk-50p}
+.csparam tstop={tfirst+tclk/2-50p}
+.csparam tread={tfirst+tclk/2-100p}
 .csparam tquiet={tfirst-0.1n}
 .csparam vhalf={vdd/2}
+.csparam vmid={vref_mid}
 
 * slice
 xpre vip vin vrp vrn outp outn ntail vdd 0 nik_preamp
@@ -52,6 +57,12 @@ xmn cin d 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u
 xmp cin d vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=2.92u pd=2.92u
 ccin cin 0 2f
 
+* go straight to gmin stepping
+* The direct solution of every operating point fails on the SR latch, and dynamic gmin stepping
+* then solves it. Skipping the failed attempt gave the same ten decisions and the same printed
+* figures to the last digit at tt, sample 1, in a fifth less time (15.8 against 19.6 s).
+.option noopiter
+
 .control
 save v(d) v(outp) v(outn)
 
@@ -63,14 +74,24 @@ set hi = 0.2
 set bad = 0
 
 * bisect 9 times, to 0.8 mV
-* The first point (0 V) is repeated at the end. Its preamplifier output before the first
-* clock edge must come back within 1 uV, which shows that the mismatch draw held.
+* The first point (0 V) is repeated at the end. Both come after a reset, which re-reads the
+* deck, and the repeated point's preamplifier output before the first clock edge must come
+* back within 1 uV, which shows that the mismatch draw held. The steps between alter the input
+* sources and solve a new operating point without re-reading the deck, which saves about a
+* sixth of the run.
 set first = 1
 repeat 9
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
-  alterparam vdiff = $mid
-  reset
+  if $first = 1
+    alterparam vdiff = $mid
+    reset
+  else
+    let vplus = vmid + mid/2
+    let vminus = vmid - mid/2
+    alter vvip dc = $&vplus
+    alter vvin dc = $&vminus
+  end
   tran 20p $&tstop
   meas tran dmid find v(d) at=$&tread
   if $first = 1

@@ -1,6 +1,6 @@
 # Slice bench: the bisection in one transient
 
-The slice bench finds one slice's threshold by bisection over +-200 mV, nine halvings to 0.8 mV, and then repeats its first point (0 V). Each of the ten steps re-loads the deck (alterparam and reset), solves a new operating point of the slice with the whole ladder and bias, and runs a 6 ns transient with one sampling edge at 1 ns. The repeated point must give the same decision as the first, and its preamplifier output 0.1 ns before the sampling edge must come back within 1 uV. A bisection that runs on in one transient was tried against it. It saved no time and failed the 1 uV check in every sample, so the bench was left as it is.
+The slice bench finds one slice's threshold by bisection over +-200 mV, nine halvings to 0.8 mV, and then repeats its first point (0 V). Each of the ten steps re-loads the deck (alterparam and reset), solves a new operating point of the slice with the whole ladder and bias, and runs a 6 ns transient with one sampling edge at 1 ns. The repeated point must give the same decision as the first, and its preamplifier output 0.1 ns before the sampling edge must come back within 1 uV. A bisection that runs on in one transient was tried against it. It saved no time and failed the 1 uV check in every sample, so it was not taken. Three smaller changes, which keep every decision, now take about half off each run (last section).
 
 ## Where a run's time goes
 
@@ -78,6 +78,18 @@ A copy of today's deck that sets the two input sources with `alter` and runs a n
 | 4 | 39.5 s | 33.7 s |
 | 5 | 40.4 s | 35.2 s |
 
-## Status
+## The deck as changed
 
-The slice bench is unchanged. Neither new deck was run at ss_hot or ff_cold, the deck without re-load was run at tt alone (samples 1 and 2), and no run was made in CI or with 64 samples.
+`bench/slice.sp` now differs from the deck above in three ways, each of which leaves every step's operating point and transient as they were up to the read:
+- Steps 2 to 9 set the two input sources with `alter` and run a new transient without a re-load. The first point and the repeated point still come after `alterparam` and `reset`, so the 1 uV check compares two points solved after a fresh read of the deck.
+- The decision is read 2.4 ns after the sampling edge, 50 ps before the clock falls, and the transient ends 50 ps later (3.45 ns instead of 6 ns). The tile's clock-to-output time is at most 1.18 ns at the four corners, so the decision is held in the SR latch by then. The 20 ps print step stays the largest step, since 3.45 ns / 50 is larger, so the time points up to the read are those of the 6 ns transient.
+- `.option noopiter` sends each operating point straight to dynamic gmin stepping, where the direct solution ended every time after failing on the SR latch. On tt, sample 1, the deck with and without it printed the same 16 figures (decisions, preamplifier outputs, repeated-point shift, threshold) to the last digit, in 15.8 against 19.6 s.
+
+Both decks were run side by side, one ngspice process each, with `signoff sim signoff/nikspread.toml slice --corner CORNER --samples 8 -j 1` at tt and ss_cold (four runs at once, with other work on the 8 cores, load average about 8). The span is from the first file of the eight run folders to the last log:
+
+| Corner | Thresholds of samples 1 to 8, both decks (mV) | Span, today's deck | Span, changed deck |
+|---|---|---|---|
+| tt | 16.797, -31.641, 23.828, -10.547, -19.922, -12.891, -37.891, -12.891 | 198 s | 101 s |
+| ss_cold | 16.016, -29.297, 28.516, -13.672, -20.703, -12.109, -41.797, -30.078 | 209 s | 110 s |
+
+Every threshold is the same to the last printed digit, and sigma of the eight is 21.45 mV at tt and 23.94 mV at ss_cold with both decks. The changed deck finished first, so today's deck ran its last samples on a lighter machine, and the saving is at least the 49 and 47 % shown. The decks were not compared at ss_hot or ff_cold before CI; the README's results give the slice sigma of all 256 samples from the clean-clone CI run.
