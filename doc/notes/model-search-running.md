@@ -24,4 +24,15 @@ sigma is the bench's sample deviation of the 64 thresholds; the last column is t
 The running search spreads the thresholds outwards by about 2 % at seed 1, at either resolution and with the latches cleared, so its sigma misses the 0.2 mV condition by three times. Each reading in one running transient follows a cycle at a level that was chosen for another slice of the same tile; the latch's held decision is not the only state carried, and the part that remains was not isolated. It also saves nothing per step: a 5 ns cycle at the deck's 50 ps step costs about as much as an operating point and a 2.4 ns transient (18 to 21 s a step for both on the shared 8 cores, load 6 to 8), so the time saved came from the coarser resolution alone.
 
 ## Fix
-The model bench keeps a step from the operating point with the latches held low, and stops at 6 mV. At both seeds that moves no threshold by more than 1.0 mV and sigma by +0.07 and -0.09 mV, within the 0.2 mV condition, and takes 20 steps against 24. The running search was removed from the scripts. macro_dc's search at 1 mV is unchanged. The model bench's other figures at tt with this search are in the README's results, from the clean-clone CI run.
+The model bench keeps a step from the operating point with the latches held low, and stops at 6 mV. At both seeds that moves no threshold by more than 1.0 mV and sigma by +0.07 and -0.09 mV, within the 0.2 mV condition, and takes 20 steps against 24. The running search was removed from the scripts. macro_dc's search at 1 mV is unchanged.
+
+The whole model bench was then run with the 6 mV search at tt, seeds 1 and 2 (`signoff sim signoff/nikspread.toml model --corner tt -j 2`, extracted tile and model), beside today's bench run the same way:
+
+| Seed | Steps | sigma | sfdr_db | hd3_reduction_db | Run |
+|---|---|---|---|---|---|
+| 1, today (3 mV) | 24 | 31.41 mV | 24.47 | 8.04 | 614 s |
+| 1, 6 mV | 20 | 31.48 mV | 24.49 | 8.02 | 558 s |
+| 2, today (3 mV) | 24 | 35.11 mV | 23.98 | 7.80 | 662 s |
+| 2, 6 mV | 20 | 35.03 mV | 23.93 | 7.85 | 603 s |
+
+The trim chose the same code for each of the 20 sets at both seeds; the SFDR and the third-harmonic reduction move by 0.05 dB or less. The run times are from the first file of each run folder to the last, on the shared 8 cores. The other corners were first run with this search in the clean-clone CI run that the README's results come from.
