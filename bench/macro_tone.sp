@@ -40,7 +40,8 @@ rinn inn_src inn 50
 * relax the tolerance for the long run
 * The same whole macro in macro_dc did not finish within 30 minutes on one core at reltol=1e-4.
 * Counts are logic levels, and the slice bench resolves thresholds at the tight tolerance.
-.option reltol=1e-3
+* KLU solves the same equations as the default sparse solver in less time, as in macro_dc.
+.option reltol=1e-3 klu
 
 .control
 * save the decisions, both comparator outputs of every slice, clocks and count
