@@ -85,7 +85,7 @@ A copy of today's deck that sets the two input sources with `alter` and runs a n
 - The decision is read 2.4 ns after the sampling edge, 50 ps before the clock falls, and the transient ends 50 ps later (3.45 ns instead of 6 ns). The tile's clock-to-output time is at most 1.18 ns at the four corners, so the decision is held in the SR latch by then. The 20 ps print step stays the largest step, since 3.45 ns / 50 is larger, so the time points up to the read are those of the 6 ns transient.
 - `.option noopiter` sends each operating point straight to dynamic gmin stepping, where the direct solution ended every time after failing on the SR latch. On tt, sample 1, the deck with and without it printed the same 16 figures (decisions, preamplifier outputs, repeated-point shift, threshold) to the last digit, in 15.8 against 19.6 s.
 
-Both decks were run side by side, one ngspice process each, with `signoff sim signoff/nikspread.toml slice --corner CORNER --samples 8 -j 1` at tt and ss_cold (four runs at once, with other work on the 8 cores, load average about 8). The span is from the first file of the eight run folders to the last log:
+Both decks were run side by side with `signoff sim signoff/nikspread.toml slice --corner CORNER --samples 8 -j 1` at tt and ss_cold, all four at once; signoff kept two runs of each going, so eight ngspice processes shared the 8 cores with a little other work (load average about 8). At tt a run of the changed deck took 13 to 27 s and one of today's deck 22 to 58 s. The span is from the first file of the eight run folders to the last log:
 
 | Corner | Thresholds of samples 1 to 8, both decks (mV) | Span, today's deck | Span, changed deck |
 |---|---|---|---|
