@@ -4,8 +4,9 @@ Design review
 The plan of the Nikspread macro was reviewed before design work by reviewers who
 had only the requirements and the plan. Each finding below was shown with a
 concrete failing case. The table gives the fix that was adopted and the test or
-run that now covers it. A second reading of the plan added the cases C1 to C3, and a review of the first
-whole macro and of the revised plan added L1 to L7 and M1 to M5.
+run that now covers it. A second reading of the plan added the cases C1 to C3, a review of the first
+whole macro and of the revised plan added L1 to L7 and M1 to M5, and a review of the
+signed-off macro added S1 to S5 and N1 to N5.
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +218,8 @@ whole macro and of the revised plan added L1 to L7 and M1 to M5.
      - serious
      - Every reading of a step narrows all four slices of its tile, and a
        step's level is chosen to split the most open intervals. The search
-       ends at 1 mV in macro_dc and at 3 mV in the model bench. One deck was
+       ends at 1 mV in macro_dc and at 6 mV in the model bench (3 mV until the
+       review of the signed-off macro, N1). One deck was
        timed at tt before anything was built on it, and the operating point
        of each step goes straight to gmin stepping.
      - Test cases ``thresholds_*`` (search on known thresholds, in at most
@@ -233,3 +235,95 @@ whole macro and of the revised plan added L1 to L7 and M1 to M5.
        less its level at the trimmed code, with the same tone at both.
      - Row ``hd3_reduction`` (model bench), and the spectrum's test cases
        ``spectrum_*``.
+   * - S1
+     - CI sits within 10 minutes of its limit: the clean-clone run of a89e7ef
+       took 110 minutes on 8 cores against the 120-minute limit.
+     - serious
+     - @@S1FIX@@
+     - @@S1COV@@
+   * - S2
+     - The bias loop's stability and start-up rows were the project's own, so
+       a change to the project's configuration could drop them.
+     - serious
+     - The lock now holds ``bias_phase_margin``, ``bias_start_ibias``,
+       ``bias_start_supply`` and ``bias_start_final``; the project's copies
+       left ``signoff/nikspread.toml`` in the commit that copied the lock
+       (N5). ``bias_loop_gain`` stays the project's.
+     - ``signoff lock`` (LOCK PASS in every ``signoff run``) and the four rows
+       at every corner in the clean-clone CI run of the README's results.
+   * - S3
+     - The input network's coupling capacitors are single cap_cmim devices of
+       182.6 um, larger than the kit's 30 um Magic unit, and the macro's MIM
+       is about 299,000 um2, 1.7 times the kit's recommendation for a chip.
+     - serious
+     - Not built yet: every cap_cmim becomes a unit of at most 30 by 30 um
+       with at most 150,000 um2 in all, with the periphery drawn.
+     - Open: pending rows ``mim_budget``, ``input_drawn`` and
+       ``ladder_drawn``; the drawn periphery brings the AC run of the
+       extracted input network and its DRC and LVS.
+   * - S4
+     - The trim on ten threshold sets of known sigma that the project had not
+       seen set the nearest code in 7 of 10 and was one code off in 3.
+     - not a fault
+     - No change: the one-code differences lie where sigma sits within about
+       1 mV of a rounding boundary, where both codes are equally good.
+     - The trim's test cases ``trim_*`` and rows ``sfdr`` and
+       ``hd3_reduction``.
+   * - S5
+     - The datasheet gives no high-pass corner of the input, no size of any
+       block and no gain of the count or its spread from die to die.
+     - moderate
+     - Not built yet: these come with the drawn periphery, from an AC run of
+       the extracted input network and from the model bench.
+     - Open: pending rows ``input_drawn``, ``ladder_drawn``, ``bias_drawn``
+       and ``clock_drawn``.
+   * - N1
+     - The first CPU levers could not reach 60 minutes: the fault that moves a
+       model figure reran 8 model runs with searches (43 minutes of wall time).
+     - serious
+     - The ladder fault is aimed at the split bench, which solves the ladder
+       at every code and trims 20 sets drawn at 42 mV on the model, about
+       2.5 minutes a run with no threshold deck. The slice bench alters its
+       inputs without a re-load, reads 2.4 ns after the edge and goes
+       straight to gmin stepping, which halves its runs with every threshold
+       the same; a bisection in one transient was tried and saved nothing.
+       The model bench's search ends at 6 mV (note on the model bench's
+       running search).
+     - Row ``split_hd3_reduction`` at every corner, the fault
+       ``ladder_vrn_on_vrp_tree`` on it (0.00 dB), test cases ``sets_*``, the
+       notes on the split bench and on the slice bench, and the CPU table of
+       the README.
+   * - N2
+     - A continuous threshold search would shift the thresholds that the
+       agreement uses, by about 1.2 mV on average.
+     - serious
+     - macro_dc keeps every step from an operating point with the latches
+       held low, and now runs its search beside its macro deck, which leaves
+       the figures as they were. The model bench's running search was tried:
+       with the latches cleared each cycle it still spread the thresholds by
+       about 2 % and put sigma 0.67 mV high at tt, seed 1, and saved no time a
+       step, so the model bench also keeps a step from the operating point,
+       to 6 mV, which moves sigma by +0.07 and -0.09 mV.
+     - Row ``model_agreement`` at every corner, test cases ``batch_*``, and
+       the notes on macro_dc's search beside its deck and on the model
+       bench's running search.
+   * - N3
+     - The same as S3, found independently.
+     - serious
+     - See S3.
+     - See S3.
+   * - N4
+     - A second trim that chooses the code from the measured transfer gains
+       about 1 dB of median SFDR but spreads the count's gain from die to die
+       by 24.5 % instead of 16.8 %.
+     - not a fault
+     - No change: the specified trim stays the only one. The count's gain and
+       its spread come into the datasheet with the drawn periphery (S5).
+     - The trim's test cases ``trim_*``.
+   * - N5
+     - Copying the new lock breaks the configuration: the four locked bias
+       rows have the names of rows in the project's configuration.
+     - serious
+     - The project's copies were removed in the commit that copied the lock.
+     - ``signoff run signoff/nikspread.toml`` reads its configuration and
+       ends SIGNOFF PASS in the clean-clone CI run of the README's results.
