@@ -187,10 +187,9 @@ rclk clk_src clk 50
 * 3 gave 3.4 mV and 1 gives 0.8 mV, as close as reltol=1e-4. It costs about a third more time.
 * The direct solution of every operating point fails on the bistable latches and ends in gmin
 * stepping, so the deck goes there at once, which saves about 1.8 s of each search step.
-* The command holds each SR latch low in the transient's operating point by .ic (see
-* nik::bench::latch_states). With the latches held, gmin stepping under the default sparse
-* solver took about 9 s more a step; KLU solves the same operating point in the old time and
-* gave the same 64 thresholds at ff_cold to the last digit.
+* The command holds each SR latch low in the transient's operating point through a conductance
+* that it switches off before the clock edge (see nik::bench::latch_states), and KLU solves
+* that operating point.
 .option reltol=1e-3 trtol=1 noopiter klu
 
 .end

@@ -136,9 +136,14 @@ proc nik::bench::open_session {deck log args} {
 # its metastable point, where the latch and its line buffer conduct through: at ff_cold the 64
 # slices draw 6.6 mA more than in the running macro and the supply sags 1.3 mV. A search of one
 # cycle from that point found the thresholds 2.6 mV below those read at the third of three
-# cycles at each level, the running macro's state. .ic holds q low and qb high in the
-# transient's operating point and releases them at its start, which puts the thresholds 0.3 mV
-# from those of the third cycle (q high would put them 1.0 mV above).
+# cycles at each level, the running macro's state. Holding q low and qb high in the
+# transient's operating point and releasing them before the clock edge puts the thresholds
+# 0.3 mV from those of the third cycle (q high would put them 1.0 mV above).
+# A conductance of 10 mS to each rail does the holding, switched off between 20 and 30 ps by a
+# 1 V control line, long before the clock edge at 100 ps. It replaced .ic, whose forced nodes
+# made each step's operating point cost about 5 s more: at tt, seed 1, code 8, the 29 steps
+# took 444 against 602 CPU seconds, 52 of the 64 thresholds came out the same and 12 moved by
+# one search step or less (1 mV), a mean of -0.04 mV.
 # The extracted tile is flat, so the latch of slice 0 is xc0_q inside it, or xc0.q in the
 # schematic's comparator.
 proc nik::bench::latch_states {netlist tiles supply} {
@@ -155,10 +160,13 @@ proc nik::bench::latch_states {netlist tiles supply} {
     } else {
         error "$netlist names no SR latch of slice 0 in nik_tile"
     }
-    set lines {}
+    set lines [list "vhold_latch hold_latch 0 pwl(0 1 20p 1 30p 0)"]
     for {set tile 0} {$tile < $tiles} {incr tile} {
         for {set slice 0} {$slice < 4} {incr slice} {
-            lappend lines [format ".ic v($form)=0 v($form)=%s" $tile $slice q $tile $slice qb $supply]
+            set q [format $form $tile $slice q]
+            set qb [format $form $tile $slice qb]
+            lappend lines "bhold_q_${tile}_$slice $q 0 i = 10m*v(hold_latch)*v($q)" \
+                "bhold_qb_${tile}_$slice $qb 0 i = 10m*v(hold_latch)*(v($qb)-$supply)"
         }
     }
     return $lines

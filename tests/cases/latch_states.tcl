@@ -14,19 +14,23 @@ set extracted [work_file latch_extracted.spice [join {
     ".ends"
 } \n]]
 set lines [nik::bench::latch_states $extracted 16 1.2]
-record latch_extracted_count [expr {[llength $lines] == 64}] "gave [llength $lines] lines for 16 tiles"
-record latch_extracted_first [expr {[lindex $lines 0] eq ".ic v(xt0.xc0_q)=0 v(xt0.xc0_qb)=1.2"}] \
+record latch_extracted_count [expr {[llength $lines] == 129}] "gave [llength $lines] lines for 16 tiles"
+record latch_extracted_control [expr {[lindex $lines 0] eq "vhold_latch hold_latch 0 pwl(0 1 20p 1 30p 0)"}] \
     "gave '[lindex $lines 0]'"
-record latch_extracted_last [expr {[lindex $lines end] eq ".ic v(xt15.xc3_q)=0 v(xt15.xc3_qb)=1.2"}] \
+record latch_extracted_first [expr {[lindex $lines 1] eq "bhold_q_0_0 xt0.xc0_q 0 i = 10m*v(hold_latch)*v(xt0.xc0_q)"
+    && [lindex $lines 2] eq "bhold_qb_0_0 xt0.xc0_qb 0 i = 10m*v(hold_latch)*(v(xt0.xc0_qb)-1.2)"}] \
+    "gave '[lindex $lines 1]' and '[lindex $lines 2]'"
+record latch_extracted_last [expr {[lindex $lines end] eq "bhold_qb_15_3 xt15.xc3_qb 0 i = 10m*v(hold_latch)*(v(xt15.xc3_qb)-1.2)"}] \
     "gave '[lindex $lines end]'"
 set lines [nik::bench::latch_states $extracted 2 1.32]
-record latch_extracted_tiles [expr {[llength $lines] == 8
-    && [lindex $lines 5] eq ".ic v(xt1.xc1_q)=0 v(xt1.xc1_qb)=1.32"}] "gave '[lindex $lines 5]' of [llength $lines]"
+record latch_extracted_tiles [expr {[llength $lines] == 17
+    && [lindex $lines 12] eq "bhold_qb_1_1 xt1.xc1_qb 0 i = 10m*v(hold_latch)*(v(xt1.xc1_qb)-1.32)"}] \
+    "gave '[lindex $lines 12]' of [llength $lines]"
 
 # the schematic tile instantiates the comparator, whose latch is xc0.q
 set lines [nik::bench::latch_states [file join $root analog nik_tile.spice] 16 1.08]
-record latch_schematic [expr {[llength $lines] == 64
-    && [lindex $lines 6] eq ".ic v(xt1.xc2.q)=0 v(xt1.xc2.qb)=1.08"}] "gave '[lindex $lines 6]'"
+record latch_schematic [expr {[llength $lines] == 129
+    && [lindex $lines 13] eq "bhold_q_1_2 xt1.xc2.q 0 i = 10m*v(hold_latch)*v(xt1.xc2.q)"}] "gave '[lindex $lines 13]'"
 
 # refuse a netlist without the tile, a tile without the latch, and a missing file
 set no_tile [work_file latch_no_tile.spice ".subckt nik_preamp a b\n.ends"]

@@ -56,7 +56,7 @@ Both configurations end SIGNOFF PASS: every row of the macro configuration is me
 
 The drawn tile passes DRC with no error and matches its schematic in LVS (138 devices, 12 ports). It measures 41.6 by 147.5 um. All four planted faults are caught: `bias_half_replica` fails `preamp_gain_cm`, `ladder_vrn_on_vrp_tree` (the VRN tree's last stage on the VRP tree's nodes) gives a split of 0 mV at every code and a third-harmonic reduction of 0.00 dB in the model bench at every corner and seed, `counter_drops_slice` fails `counter_bench`, and `tile_reference_swap` fails the tile's LVS.
 
-`model_agreement` is met at every corner and seed. It had missed at ff_cold (2.2 and 3.0 counts in the clean-clone CI run of b9a1d32) for two reasons, both in how the decks were run. The time step that ngspice's default trtol of 7 allows did not resolve the comparators' regeneration there: a threshold search at reltol=1e-3 lay 9.4 mV rms (up to 44 mV) from one at reltol=1e-5, and with trtol=1 it lies within 0.8 mV rms, as close as reltol=1e-4. And the threshold deck's operating point left every SR latch at its metastable point, which drew 6.6 mA through the latches and line buffers, let the supply sag 1.3 mV and put the thresholds 2.6 mV on average below those of the running macro. Both decks now run with trtol=1, the threshold deck holds each latch low by .ic in its operating point, and both use ngspice's KLU solver, which kept the cost within the budget. The notes "Model agreement at ff_cold and the transient tolerance" and "Threshold deck: SR latches at their metastable point" give the runs.
+`model_agreement` is met at every corner and seed. It had missed at ff_cold (2.2 and 3.0 counts in the clean-clone CI run of b9a1d32) for two reasons, both in how the decks were run. The time step that ngspice's default trtol of 7 allows did not resolve the comparators' regeneration there: a threshold search at reltol=1e-3 lay 9.4 mV rms (up to 44 mV) from one at reltol=1e-5, and with trtol=1 it lies within 0.8 mV rms, as close as reltol=1e-4. And the threshold deck's operating point left every SR latch at its metastable point, which drew 6.6 mA through the latches and line buffers, let the supply sag 1.3 mV and put the thresholds 2.6 mV on average below those of the running macro. Both decks now run with trtol=1, the threshold deck holds each latch low in its operating point, and both use ngspice's KLU solver, which kept the cost within the budget. The notes "Model agreement at ff_cold and the transient tolerance" and "Threshold deck: SR latches at their metastable point" give the runs.
 
 In one of the 2,560 operating points of the slice bench (ss_cold, sample 8, one bisection step) ngspice converged only through its transient fallback, which signoff notes. The bench's repeated first point moved by under 1 uV in that sample, so the mismatch draw and the preamplifier's operating point held there.
 
