@@ -28,13 +28,19 @@ xcmp outp outn clk clkb d vdd 0 nik_comparator
 xbias ibias vcm ntail 0 nik_bias
 rline ibias ntail 200
 
-* ladder at code 0
-xladder vrefh vrefl split3 split2 split1 split0 vrp vrn vcm vdd 0 nik_ladder
-vsplit s0 0 0
-rsplit3 s0 split3 1k
-rsplit2 s0 split2 1k
-rsplit1 s0 split1 1k
-rsplit0 s0 split0 1k
+* ladder at code 0, as its output resistance and decoupling
+* At code 0 both trees select the midpoint tap, so VRP = VRN with no current in a switch; the
+* ladder's operating point at tt gives 510 ohm at the midpoint and 11.9 kohm more through either
+* tree. With 4 pF the lines' time constant is 48 ns, so over this one edge the decoupling alone
+* takes the comparator's kickback. The 166 devices of the trees and code buffers cost two
+* thirds of every run: without them eight samples at tt gave the same decisions at every step,
+* so the same thresholds, in 3.9 to 5.3 s against 12.0 to 18.0 s.
+vref_mid_src vcm_src 0 {vref_mid}
+rref_mid vcm_src vcm 510
+rref_p vcm vrp 11.9k
+rref_n vcm vrn 11.9k
+cref_p vrp 0 4p
+cref_n vrn 0 4p
 
 * leaf clock driver, 50 ps edges through 50 ohm
 vclk clk_src 0 pulse(0 {vdd} {tfirst-25p} 50p 50p {tclk/2-50p} {tclk})
