@@ -239,8 +239,17 @@ signed-off macro added S1 to S5 and N1 to N5.
      - CI sits within 10 minutes of its limit: the clean-clone run of a89e7ef
        took 110 minutes on 8 cores against the 120-minute limit.
      - serious
-     - @@S1FIX@@
-     - @@S1COV@@
+     - macro_dc runs its threshold search beside its macro deck; the model
+       bench searches to 6 mV; the threshold deck holds its latches through a
+       switched conductance instead of ``.ic``; the slice bench alters its
+       inputs without a re-load and sees the ladder as its output resistance
+       and decoupling; the tone deck uses KLU; the ladder fault fails the split
+       bench; the tests and the tile configuration run beside the macro
+       configuration (N1, N2).
+     - The clean-clone CI run of 95e7244: 42.1 minutes on 8 cores, rows 40.3,
+       faults 1.8, tests 1.9 beside; the tile configuration took 5.1 minutes
+       beside the rows against its 2-minute budget, which stays in
+       ``signoff/pending``. The README's CPU section tabulates it.
    * - S2
      - The bias loop's stability and start-up rows were the project's own, so
        a change to the project's configuration could drop them.
@@ -283,7 +292,8 @@ signed-off macro added S1 to S5 and N1 to N5.
      - serious
      - The ladder fault is aimed at the split bench, which solves the ladder
        at every code and trims 20 sets drawn at 42 mV on the model, about
-       2.5 minutes a run with no threshold deck. The slice bench alters its
+       a minute a run in the clean-clone CI run of 95e7244, with no
+       threshold deck. The slice bench alters its
        inputs without a re-load, reads 2.4 ns after the edge and goes
        straight to gmin stepping, which halves its runs with every threshold
        the same; a bisection in one transient was tried and saved nothing.

@@ -18,21 +18,21 @@ Sixty-four slices compare the differential input with a shared reference. Their 
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit a89e7ef on 2026-12-23, with the shared lock beside it and an empty HOME. It ran the tests (293 passed, 0 failed) and `signoff run` on both configurations, passed the lock check in each and ended with exit status 0. The four-slice tile is the netlist that signoff extracts from its drawn layout (capacitance only) in every bench that uses the tile: macro_dc, macro_tone, tile_delay, tile_kick, noise and model. The slice and preamp benches, and the slice deck inside the model bench, simulate one slice as schematic, with the capacitance that the extraction finds on each of its nets put beside it. The bias, ladder, input network and clock are schematic. Mismatch rows use the fixed seeds of the sign-off configuration. Figures of the model come from the real-number model, whose parameters that run took from the transistor decks at the same corner and seed.
+Every figure below is from one `.ci/run` on a clean clone of commit 95e7244 on 2026-12-24, with the shared lock beside it and an empty HOME, which took 42 minutes on 8 cores. It ran the tests (311 passed, 0 failed) and `signoff run` on both configurations, passed the lock check in each and ended with exit status 0. The four-slice tile is the netlist that signoff extracts from its drawn layout (capacitance only) in every bench that uses the tile: macro_dc, macro_tone, tile_delay, tile_kick, noise and model. The slice and preamp benches, and the slice deck inside the model bench, simulate one slice as schematic, with the capacitance that the extraction finds on each of its nets put beside it. The slice bench sees the ladder at code 0 as its output resistance and decoupling. The bias, ladder, input network and clock are schematic. Mismatch rows use the fixed seeds of the sign-off configuration. Figures of the model come from the real-number model, whose parameters that run took from the transistor decks at the same corner and seed.
 
 Both configurations end SIGNOFF PASS: every row of the macro configuration is met, and its three planted faults are caught; the tile configuration passes its checks and its fault.
 
 | Row | Limit | Result | Corners | Bench | From |
 |---|---|---|---|---|---|
-| slice_sigma | 25 to 60 mV | 32.4 (ss_cold) to 43.0 mV | all four, 64 samples each | slice | schematic slice |
+| slice_sigma | 25 to 60 mV | 32.4 (ss_cold) to 43.7 mV (ff_cold) | all four, 64 samples each | slice | schematic slice |
 | macro_monotonic | smallest rise at least 0 counts | 1 count (ss_hot and ss_cold, both seeds) to 2.5 counts | all four, two seeds | macro_dc | extracted tile |
 | macro_resolved | 0 slice-cycles | 0 in every run | all four, two seeds | macro_dc | extracted tile |
 | model_agreement | at most 2 counts | 0.0 (ss_hot, ss_cold) to 1.0 counts (tt, seed 2); 0.5 and 0.5 at ff_cold | all four, two seeds | macro_dc | extracted tile and model |
 | tone_amplitude | 18 to 36 counts | 27.3 and 30.2 counts | tt, two seeds | macro_tone | extracted tile |
 | tone_residual | at most 6 counts | 1.63 and 2.68 counts | tt, two seeds | macro_tone | extracted tile |
 | analog_power | at most 20 mW | 3.00 mW | tt, two seeds | macro_tone | extracted tile |
-| sfdr | at least 18 dB (stretch 24 dB) | 23.9 (ss_cold) to 24.5 dB; the stretch row is met in 5 of 8 runs | all four, two seeds | model | model |
-| hd3_reduction | at least 6 dB | 7.1 (ff_cold) to 8.6 dB | all four, two seeds | model | model |
+| sfdr | at least 18 dB (stretch 24 dB) | 23.9 (ss_hot, seed 2) to 24.8 dB; the stretch row is met in 5 of 8 runs | all four, two seeds | model | model |
+| hd3_reduction | at least 6 dB | 7.1 (ff_cold) to 9.5 dB | all four, two seeds | model | model |
 | clock_to_output | at most 2.0 ns at ss_hot | 1.18 ns | ss_hot | tile_delay | extracted tile |
 | kickback | at most 2 mV (stretch 1 mV) | 0.11 to 0.29 mV (ff_cold) | all four | tile_kick | extracted tile |
 | tile_kickback | at most 2 mV, tile alone | met at all four corners (`signoff/nikspread_tile.toml`, SIGNOFF PASS) | all four | tile_kick | extracted tile |
@@ -53,8 +53,9 @@ Both configurations end SIGNOFF PASS: every row of the macro configuration is me
 | bias_start_supply | at most 2000 ns | 876 to 938 ns | all four | bias_start | schematic |
 | bias_start_final | at most 1 % | under 0.0001 % | all four | bias_start | schematic |
 | tile_toggle | at most 2.0 ns | 0.46 to 1.18 ns (ss_hot) | all four | tile_delay | extracted tile |
+| split_hd3_reduction | at least 6 dB | 7.83 (ff_cold) to 7.87 dB | all four | split | ladder schematic and model |
 
-The drawn tile passes DRC with no error and matches its schematic in LVS (138 devices, 12 ports). It measures 41.6 by 147.5 um. All four planted faults are caught: `bias_half_replica` fails `preamp_gain_cm`, `ladder_vrn_on_vrp_tree` (the VRN tree's last stage on the VRP tree's nodes) gives a split of 0 mV at every code and a third-harmonic reduction of 0.00 dB in the model bench at every corner and seed, `counter_drops_slice` fails `counter_bench`, and `tile_reference_swap` fails the tile's LVS.
+The drawn tile passes DRC with no error and matches its schematic in LVS (138 devices, 12 ports). It measures 41.6 by 147.5 um. All four planted faults are caught: `bias_half_replica` fails `preamp_gain_cm`, `ladder_vrn_on_vrp_tree` (the VRN tree's last stage on the VRP tree's nodes) gives a split of 0 mV at every code and a third-harmonic reduction of 0 dB in the split bench at every corner, which fails `split_hd3_reduction`, `counter_drops_slice` fails `counter_bench`, and `tile_reference_swap` fails the tile's LVS.
 
 `model_agreement` is met at every corner and seed. It had missed at ff_cold (2.2 and 3.0 counts in the clean-clone CI run of b9a1d32) for two reasons, both in how the decks were run. The time step that ngspice's default trtol of 7 allows did not resolve the comparators' regeneration there: a threshold search at reltol=1e-3 lay 9.4 mV rms (up to 44 mV) from one at reltol=1e-5, and with trtol=1 it lies within 0.8 mV rms, as close as reltol=1e-4. And the threshold deck's operating point left every SR latch at its metastable point, which drew 6.6 mA through the latches and line buffers, let the supply sag 1.3 mV and put the thresholds 2.6 mV on average below those of the running macro. Both decks now run with trtol=1, the threshold deck holds each latch low in its operating point, and both use ngspice's KLU solver, which kept the cost within the budget. The notes "Model agreement at ff_cold and the transient tolerance" and "Threshold deck: SR latches at their metastable point" give the runs.
 
@@ -64,13 +65,13 @@ The benches print further figures that have no row:
 
 | Figure | Bench | Result |
 |---|---|---|
-| setup margin of D at the counter's input register | macro_dc | 1.39 ns (ss_hot, seed 2) to 2.19 ns |
-| slice-levels whose decision differs between model and transistors | macro_dc | 0 (ss_cold) to 12 (ff_cold) of 512 |
-| threshold search steps | macro_dc at 1 mV, model at 3 mV | 28 to 29, and 22 to 24 |
-| sigma of the 64 thresholds at code zero, 3 mV search | model | 27.1 (ss_cold) to 38.9 mV (ff_cold) |
+| setup margin of D at the counter's input register | macro_dc | 1.39 ns (ss_hot, seed 2) to 2.23 ns |
+| slice-levels whose decision differs between model and transistors | macro_dc | 0 (ss_hot, ss_cold) to 3 (tt and ff_cold, seed 2) of 512 |
+| threshold search steps | macro_dc at 1 mV, model at 6 mV | 28 to 29, and 19 to 20 |
+| sigma of the 64 thresholds at code zero, 6 mV search | model | 27.1 (ss_cold) to 43.4 mV (ff_cold) |
 | gain ratio of the reference pair to the input pair | model | 0.987 to 1.027 |
 | slice noise at the input, preamplifier alone, 1 kHz to 1 GHz | model | 0.75 to 1.05 mV rms |
-| split codes chosen by the trim for the 20 drawn sets | model | 4 to 9 |
+| split codes chosen by the trim for the 20 drawn sets | model | 4 to 11 |
 
 Each block's shortest bench was also run at four crossings of the corners (slow and cold at 1.08 V, fast and hot at 1.08 V, slow transistors with low-corner passives, fast transistors with high-corner passives). The page "Crossings of the corners" tabulates them. The datasheet gives the macro's ports, operating conditions, trim and curves.
 
@@ -122,25 +123,52 @@ make slice-loads
 
 ## CPU time
 
-Each bench's runs were timed in the same `.ci/run`, on eight cores with one core for each run, from the first file of the run's folder to its last (the deck or command's start to the end of its log or post script). The whole `.ci/run` took 110 minutes of wall time on 8 cores (`nproc` printed 8), inside the 120-minute limit with little room, against an aim of about 60: 64 minutes for the rows of the macro configuration, 43 for its planted faults and 1 for the tile configuration. The slice bench ran first, then the eight macro_dc runs filled the cores for about 29 minutes, and the model, macro_tone and the short benches followed. The planted faults ran last, the one on the ladder with the model bench at all four corners and two seeds.
+The figures below are from the clean-clone `.ci/run` of 95e7244 on 2026-12-24 that gave the results above, on 8 cores (`nproc` printed 8) with an empty HOME. It took 42.1 minutes of wall time, and `time` around it measured 297 user core-minutes. The CI stamps give each phase its start and end:
 
-| Bench | Runs | Time per run | Total |
+| Phase | Wall | Budget |
+|---|---|---|
+| build (`make rtl`, `make layout`) | 0.1 min | 5 min with the tests |
+| tests (`make test`, beside the sign-off) | 1.9 min | |
+| rows of the macro configuration | 40.3 min | 45 min |
+| planted faults of the macro configuration | 1.8 min | 5 min |
+| tile configuration (beside the macro configuration) | 5.1 min | 2 min |
+| whole `.ci/run` | 42.1 min | 60 min, aim 45 |
+
+The tests and the tile configuration start beside the macro configuration. The tile configuration took 5.1 minutes of wall time because it shared the cores with the first round of whole-macro runs, over its 2-minute budget. Its work was 8.4 core-minutes, about a minute of the 8 cores, and it ended 35 minutes before the rows did.
+
+`signoff run` ran with its default of one run per core, 8 at once, and started the runs in the order of the rows, the lock's first: macro_tone (2), macro_dc (8, corner by corner from tt), model (8), slice (256), tile_delay, tile_kick, noise, the counter and the bias benches, then the project's rows (split, preamp, bias_loop). The first round held both macro_tone runs and six macro_dc runs, each macro_dc with its threshold search beside its deck, so 14 ngspice processes shared the 8 cores for the first 11 to 13 minutes. The two macro_dc runs at ff_cold started at 07:49:50, 22 minutes in, with the model runs, and the last of them ended the rows at 08:08:14. The slices ran from 07:58 to 08:03 and the short benches after them. The three planted faults then ran side by side.
+
+Each bench's core-minutes are its runs' spans, from the run's command file to its last file, each counted at the share of a core that it had (8 cores over the number of processes running at that instant, two for macro_dc during its search and for the counter flow). They add up to 328 core-minutes, so they are an upper bound against the 297 that `time` measured.
+
+| Bench | Runs | Wall per run | Core-minutes |
 |---|---|---|---|
-| macro_dc | 8 (two seeds at four corners) | 24.6 to 28.8 min, of which the threshold search takes 7.3 to 10.6 min | 211 min |
-| macro_tone | 2 (two seeds at tt) | 26.6 and 27.4 min | 54 min |
-| model | 8 (two seeds at four corners) | 9.2 to 13.1 min, of which the threshold search takes 6.6 to 10.1 min | 84 min |
-| slice | 256 (64 samples at four corners) | 18 to 28 s, median 21 s | 90 min |
-| tile_kick | 4 | 124 to 139 s | 9 min |
-| model, planted fault ladder_vrn_on_vrp_tree | 8 (two seeds at four corners) | 9.6 to 11.7 min | 84 min |
-| preamp | 32 (8 samples at four corners) | 5 to 9 s | 4 min |
-| noise | 4 | 42 to 74 s | 4 min |
-| bias_start | 4 | 55 to 66 s | 4 min |
-| tile_delay | 4 | 49 to 58 s | 4 min |
-| counter_flow | 1 | 116 s on two cores | 2 min |
-| bias_loop | 4 | 4 to 9 s | under 0.5 min |
-| counter_bench | 1 | 2 s | under 0.1 min |
+| macro_dc | 8 (two seeds at four corners) | 18.1 to 23.5 min; the macro deck's analysis took 1,071 (ff_cold) to 1,390 s (ss_cold), and the search beside it 28 to 29 steps in 6.5 (ff_cold, second round) to 12.7 min | 182 (134 decks, 48 searches) |
+| model | 8 | 5.7 to 8.7 min, of which the search at 6 mV 3.8 to 5.8 min in 19 to 20 steps | 52 |
+| macro_tone | 2 (two seeds at tt) | 23.6 and 24.1 min | 35 |
+| slice | 256 (64 samples at four corners) | 3 to 5 s | 15 |
+| tile_kick | 4 | 1.7 to 2.0 min | 7 |
+| counter_flow | 1 | 2.3 min on two cores | 4 |
+| split | 4 | 1.0 to 1.1 min | 4 |
+| preamp | 32 (8 samples at four corners) | 5 to 8 s | 4 |
+| noise | 4 | 0.6 to 1.1 min | 3 |
+| tile_delay | 4 | 0.7 to 0.8 min | 3 |
+| bias_start | 4 | 0.75 to 0.83 min | 3 |
+| bias_loop | 4 | 4 to 8 s | 0.3 |
+| counter_bench | 1 | 2 s | under 0.1 |
+| planted faults: split under the ladder fault, preamp under bias_half_replica, counter_bench | 4, 32, 1 | 0.9 min, 5 to 8 s, 1 s | 7 |
+| tile configuration: tile_kick, DRC, LVS, extraction, its fault | 4 and one each | 4.3 to 4.9 min beside the first round | 8 |
+| tests | 311 cases | 1.9 min | 1 |
 
-The threshold search is over the architecture's budgets: 6.6 to 10.1 minutes at 3 mV in the model bench against 5, and 7.3 to 10.6 minutes at 1 mV in macro_dc against 7, longest at ss_cold. It costs more than before because trtol=1 takes finer time steps through each regeneration, which the model agreement at ff_cold needs. KLU took back the operating point's extra cost with the latches held, and cut the macro deck's own time by about a third, so macro_dc as a whole costs no more than before. macro_tone, whose deck did not change, took 26.6 and 27.4 minutes against 22.1 and 22.4 in the run of b9a1d32, and the planted faults took 43 minutes against 27, with the ladder fault's model runs at 9.6 to 11.7 minutes; the architecture's CPU section records that these machines differ by about a fifth from run to run.
+Against the clean-clone run of a89e7ef (110 minutes, about 550 core-minutes) the time came from these changes, each compared with the bench before it at one seed and corner in a note under `doc/notes/`:
+- macro_dc runs its threshold search beside its macro deck ("macro_dc: threshold search beside the macro deck").
+- The model bench searches to 6 mV instead of 3 mV. One transient that runs on through every step was tried and dropped, because it spread the thresholds outwards by about 2 % at seed 1 and missed the 0.2 mV condition on sigma ("Model bench: a threshold search that runs on, tried and dropped").
+- The threshold deck holds the SR latches through a conductance switched off before the clock edge instead of `.ic`, which took a quarter off each search step ("Threshold deck: the latches held by a switched conductance, not by .ic").
+- The slice bench alters its inputs without re-loading the deck and reads 2.4 ns after the edge ("Slice bench: the bisection in one transient"), and sees the ladder at code 0 as its output resistance and decoupling ("Slice bench: the ladder as its output resistance and decoupling").
+- The tone deck is solved with KLU ("macro_tone: KLU").
+- The ladder fault is aimed at the split bench instead of the model bench ("Split bench").
+- CI runs the tests and the tile configuration beside the macro configuration.
+
+The longest whole-macro run took 24.1 minutes of wall time in the first round, while 14 processes shared 8 cores, against the architecture's 22 minutes. By the estimate above each macro_tone run cost about 18 core-minutes.
 
 ## Open items
 

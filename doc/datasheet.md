@@ -49,19 +49,19 @@ puts "code [dict get $result code], sigma [dict get $result sigma] V, offset [di
 
 ## Performance
 
-Every figure is from the clean-clone `.ci/run` of commit a89e7ef on 2026-12-23, with `signoff run` on `signoff/nikspread.toml` and `signoff/nikspread_tile.toml`. Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 100 C, resistors and capacitors wcs), ss_cold (ss, 1.08 V, 0 C, wcs) and ff_cold (ff, 1.32 V, 0 C, bcs). Seeds are the fixed mismatch samples of the sign-off configuration. "Extracted tile" means the four-slice tile as extracted from its layout (capacitance only) with the other blocks as schematic.
+Every figure is from the clean-clone `.ci/run` of commit 95e7244 on 2026-12-24, with `signoff run` on `signoff/nikspread.toml` and `signoff/nikspread_tile.toml`. Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 100 C, resistors and capacitors wcs), ss_cold (ss, 1.08 V, 0 C, wcs) and ff_cold (ff, 1.32 V, 0 C, bcs). Seeds are the fixed mismatch samples of the sign-off configuration. "Extracted tile" means the four-slice tile as extracted from its layout (capacitance only) with the other blocks as schematic.
 
 | Row | Limit | Result | Worst corner | Corners and seeds | From |
 |---|---|---|---|---|---|
-| Slice threshold sigma | 25 to 60 mV | 32.4 to 43.0 mV | ss_cold | four corners, 64 seeds each | schematic slice |
+| Slice threshold sigma | 25 to 60 mV | 32.4 to 43.7 mV | ss_cold | four corners, 64 seeds each | schematic slice |
 | Mean count monotonic, eight DC levels over +-120 mV | smallest rise at least 0 | 1.0 to 2.5 counts | ss_hot, ss_cold | four corners, 2 seeds | extracted tile |
 | Unresolved slices at the counter | 0 | 0 | | four corners, 2 seeds | extracted tile |
 | Model agreement, mean counts at the eight levels | at most 2 counts | 0.0 to 1.0 counts | tt | four corners, 2 seeds | model and extracted tile |
 | Fundamental of an AC-coupled tone at 2 sigma, code 8 | 18 to 36 counts | 27.3 and 30.2 counts | | tt, 2 seeds | extracted tile |
 | Residual about the fitted sine | at most 6 counts | 1.63 and 2.68 counts | | tt, 2 seeds | extracted tile |
 | Analog power at 200 MS/s | at most 20 mW | 3.00 mW | | tt, 2 seeds | extracted tile |
-| SFDR, tone at 2 sigma, trimmed, median of 20 sets | at least 18 dB (stretch 24 dB) | 23.9 to 24.5 dB | ss_cold | four corners, 2 seeds | model |
-| Third harmonic at code zero less trimmed, median of 20 sets | at least 6 dB | 7.1 to 8.6 dB | ff_cold | four corners, 2 seeds | model |
+| SFDR, tone at 2 sigma, trimmed, median of 20 sets | at least 18 dB (stretch 24 dB) | 23.9 to 24.8 dB | ss_hot | four corners, 2 seeds | model |
+| Third harmonic at code zero less trimmed, median of 20 sets | at least 6 dB | 7.1 to 9.5 dB | ff_cold | four corners, 2 seeds | model |
 | Clock to latch output at 5 mV overdrive | at most 2.0 ns | 1.18 ns | ss_hot | ss_hot | extracted tile |
 | Clock to output, every slice toggling | at most 2.0 ns | 0.46 to 1.18 ns | ss_hot | four corners | extracted tile |
 | Kickback on a reference tap at the sampling instant | at most 2 mV (stretch 1 mV) | 0.11 to 0.29 mV | ff_cold | four corners | extracted tile |
@@ -81,6 +81,7 @@ Every figure is from the clean-clone `.ci/run` of commit a89e7ef on 2026-12-23, 
 | Tail current settled after IBIAS ramps from zero | at most 2000 ns | 993 to 995 ns | ss_hot | four corners | schematic |
 | Tail current settled after the supply ramps from zero | at most 2000 ns | 876 to 938 ns | ss_hot | four corners | schematic |
 | Tail current after start-up against the operating point | at most 1 % | under 0.0001 % | | four corners | schematic |
+| Third harmonic at code zero less trimmed, 20 sets drawn at 42 mV, ladder split at each code | at least 6 dB | 7.83 to 7.87 dB | ff_cold | four corners | ladder schematic and model |
 
 The drawn tile passes DRC with no error and LVS with a match. Setup margin of the decision lines at the counter's input register is 1.39 ns or more (ss_hot) in the whole-macro DC runs.
 
@@ -92,11 +93,11 @@ Mean count of the macro against the DC level on TP and TN at split code 8, tt, s
 
 ![Spectrum of the coherent tone at code zero and trimmed](nik_spectrum.png)
 
-Spectrum of the model's count for a coherent tone at twice the drawn sigma (bin 205 of 1,024), drawn set 0 at tt, seed 1 of the model bench. The trim chose code 6. The third harmonic falls from 4.58 counts at code zero to 2.20 counts at code 6. Over the 20 sets of that run the median SFDR is 24.47 dB and the median third-harmonic reduction 8.04 dB.
+Spectrum of the model's count for a coherent tone at twice the drawn sigma (bin 205 of 1,024), drawn set 0 at tt, seed 1 of the model bench. The trim chose code 6. The third harmonic falls from 4.58 counts at code zero to 2.21 counts at code 6. Over the 20 sets of that run the median SFDR is 24.47 dB and the median third-harmonic reduction 8.00 dB.
 
 ![Slice thresholds at code zero and at code 8](nik_thresholds.png)
 
-The 64 slice thresholds of the extracted tiles at tt, seed 1, sorted within each group: at code zero from the model bench's 3 mV search (sigma 31.4 mV), and at code 8 from macro_dc's 1 mV search, where the groups move apart by 92.7 mV, twice the 39.6 mV split. Both searches run at reltol=1e-3 with trtol=1 and each SR latch held low in the operating point; at ff_cold such a search lay within 0.8 mV rms of one at reltol=1e-5.
+The 64 slice thresholds of the extracted tiles at tt, seed 1, sorted within each group: at code zero from the model bench's 6 mV search (sigma 31.5 mV), and at code 8 from macro_dc's 1 mV search, where the groups move apart by 92.7 mV, twice the 39.6 mV split. Both searches run at reltol=1e-3 with trtol=1 and each SR latch held low in the operating point; at ff_cold such a search lay within 0.8 mV rms of one at reltol=1e-5.
 
 ![Drawn four-slice tile](nik_tile.png)
 
@@ -108,7 +109,7 @@ The real-number model `model/nik_model.sv` decides each slice i on the rising ed
 
 | Parameter | Source |
 |---|---|
-| theta_i | threshold deck: the 16 drawn tiles with the rest of the macro, searched at code zero to 3 mV |
+| theta_i | threshold deck: the 16 drawn tiles with the rest of the macro, searched at code zero to 6 mV |
 | delta(k) | operating point of the ladder at each of the 16 codes |
 | g_i | DC sweep of one slice's input with and without a 40 mV split, the same for every slice |
 | s_i | +1 for slices 0 and 2 of each tile (group A), -1 for slices 1 and 3 (group B) |
