@@ -172,7 +172,7 @@ The longest whole-macro run took 24.1 minutes of wall time in the first round, w
 
 ## Open items
 
-`signoff/pending` lists what is not met. Every row of the specification is met. Three budgets miss at a crossing of the corners: the comparator's delay at ss_bcs, the preamplifier's gain at the fast, hot crossing and the slice spread at ff_wcs and ss_cold_low. Each row gives its best figure and its attempts.
+`signoff/pending` lists what is not met. Every row of the specification is met. Three budgets miss at a crossing of the corners: the comparator's delay at ss_bcs, the preamplifier's gain at the fast, hot crossing and the slice spread at ff_wcs and ss_cold_low. Each row gives its best figure and its attempts. The tile configuration's 2-minute budget of wall time is missed in CI, where it runs beside the first round of whole-macro runs (5.1 minutes, 8.4 core-minutes).
 
 ## Blocks
 
