@@ -179,8 +179,12 @@ xmn30ap vrn sp3 n2_0 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 xmn30bn vrn sp3 n2_1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn30bp vrn sn3 n2_1 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* central decoupling, 4 pF on each line
-xc1 vrp vss cap_cmim w=51.6u l=51.6u
-xc2 vrn vss cap_cmim w=51.6u l=51.6u
+* central decoupling, 3 units on each line
+xcp1 vrp vss cap_cmim w=30u l=30u
+xcp2 vrp vss cap_cmim w=30u l=30u
+xcp3 vrp vss cap_cmim w=30u l=30u
+xcn1 vrn vss cap_cmim w=30u l=30u
+xcn2 vrn vss cap_cmim w=30u l=30u
+xcn3 vrn vss cap_cmim w=30u l=30u
 
 .ends nik_ladder

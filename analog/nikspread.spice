@@ -14,13 +14,22 @@ xarray tp tn vrp vrn ntail clkt
 
 * analog periphery
 xinput inp inn tp tn vcm vss nik_input
+
+* input lines to the array
+cw_tp tp vss 20f
+cw_tn tn vss 20f
+
 xladder vrefh vrefl split3 split2 split1 split0 vrp vrn vcm vdd vss nik_ladder
 xbias ibias vcm ntail vss nik_bias
 
 * tail gate line, about 1 mm across the array, closes the bias loop
 rw_tail ibias ntail 200
 cw_tail ntail vss 150f
+
+* clock receiver, and the trunk along the array and the counter's clock line
 xclock clk clkt clkd vdd vss nik_clock
+cw_trunk clkt vss 60f
+cw_clkd clkd vss 100f
 
 * decision lines to the counter, about 300 um each
 cw0 d0 vss 25f

@@ -42,6 +42,8 @@ xbias ibias vcm ntail 0 nik_bias
 rw_tail ibias ntail 200
 cw_tail ntail 0 150f
 xclock clk clkt clkd vdd 0 nik_clock
+cw_trunk clkt 0 60f
+cw_clkd clkd 0 100f
 
 * decision lines to the counter
 cw0 d0 0 25f

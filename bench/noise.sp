@@ -3,6 +3,18 @@ Nikspread common noise
 .include bench/nik_supplies.spice
 .include analog/nik_array.spice
 
+* blocks around the one under test
+* A configuration supplies its own cells in place of these copies, so one deck serves the
+* macro and each drawn block alone.
+.include analog/nik_tile.spice
+.include analog/nik_preamp.spice
+.include analog/nik_comparator.spice
+.include analog/nik_clkdrv.spice
+.include analog/nik_input.spice
+.include analog/nik_ladder.spice
+.include analog/nik_bias.spice
+.include analog/nik_clock.spice
+
 * KLU gives wrong .noise results, so the sparse solver is used
 .options sparse
 
@@ -21,6 +33,8 @@ xarray tp tn vrp vrn ntail clkt
 
 * input network, 50 ohm source a side
 xinput inp inn tp tn vcm 0 nik_input
+cw_tp tp 0 20f
+cw_tn tn 0 20f
 vinp inp_src 0 dc 0 ac 1
 rinp inp_src inp 50
 vinn inn_src 0 dc 0
@@ -44,6 +58,8 @@ rline ibias ntail 200
 vclk clk_src 0 0
 rclk clk_src clk 50
 xclock clk clkt clkd vdd 0 nik_clock
+cw_trunk clkt 0 60f
+cw_clkd clkd 0 100f
 
 * decision lines, 25 fF each and a counter input inverter
 cline0 d0 0 25f

@@ -46,6 +46,8 @@ rline ibias ntail 200
 vclk clk_src 0 pulse(0 {vdd} {tfirst-25p} 50p 50p {tclk/2-50p} {tclk})
 rclk clk_src clk 50
 xclock clk clkt clkd vdd 0 nik_clock
+cw_trunk clkt 0 60f
+cw_clkd clkd 0 100f
 
 * other 15 leaf drivers on the trunk
 * Each stands in for a tile, with the clock lines of its four comparators as 20 fF.
