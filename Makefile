@@ -50,32 +50,38 @@ signoff: rtl layout
 clean:
 	rm -rf build
 
-# tile layout
-# Magic writes rhigh without nSD and EXTBlock, so its pSD is copied onto both.
-define RHIGH_LAYERS
+# drawn blocks
+# Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so the pSD of each
+# resistor cell is copied onto the layers that it lacks.
+DRAWN := nik_tile nik_input
+
+define RESISTOR_LAYERS
+import sys
 import klayout.db as db
-path = "build/layout/nik_tile.gds"
+path = sys.argv[1]
 layout = db.Layout()
 layout.read(path)
 psd = layout.layer(14, 0)
-added = 0
+added = {"rhigh": (7, 111), "rppd": (111,)}
+count = 0
 for cell in layout.each_cell():
-    if cell.name.startswith("rhigh"):
-        for target in (layout.layer(7, 0), layout.layer(111, 0)):
-            cell.shapes(target).insert(cell.shapes(psd))
-        added += 1
-if added == 0:
-    raise SystemExit(f"{path}: no rhigh cell found")
+    for prefix, layers in added.items():
+        if cell.name.startswith(prefix):
+            for target in layers:
+                cell.shapes(layout.layer(target, 0)).insert(cell.shapes(psd))
+            count += 1
 layout.write(path)
-print(f"added nSD and EXTBlock to {added} rhigh cell(s)")
+print(f"{path}: layers added to {count} resistor cell(s)")
 endef
-export RHIGH_LAYERS
+export RESISTOR_LAYERS
 
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/nik_tile.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/nik_tile.tcl
-	$(PYTHON_EXE) -c "$$RHIGH_LAYERS"
+	for block in $(DRAWN); do \
+	  rm -f build/layout/$$block.gds; \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$$block.tcl || exit 1; \
+	  $(PYTHON_EXE) -c "$$RESISTOR_LAYERS" build/layout/$$block.gds || exit 1; \
+	done
 
 # slice wiring loads of the slice and preamp benches, from the tile's extraction
 slice-loads: layout
