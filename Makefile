@@ -53,7 +53,7 @@ clean:
 # drawn blocks
 # Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so the pSD of each
 # resistor cell is copied onto the layers that it lacks.
-DRAWN := nik_tile nik_input
+DRAWN := nik_tile nik_input nik_bias
 
 define RESISTOR_LAYERS
 import sys

@@ -2,6 +2,12 @@ Nikspread tail bias loop gain and phase margin
 
 .include bench/nik_supplies.spice
 
+* blocks around the bias
+* The models configuration supplies its own cells in place of these copies, so one deck
+* serves both configurations.
+.include analog/nik_ladder.spice
+.include analog/nik_preamp.spice
+
 * KLU gives wrong small-signal results on this kit, so the sparse solver is used
 .options sparse
 
