@@ -7,7 +7,7 @@ VVP    := build/rtl/nik_counter.vvp
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl test macro model counter-flow plots signoff clean layout tile-png slice-loads crossings
+.PHONY: all rtl test macro model counter-flow plots signoff clean layout tile-png block-png slice-loads crossings
 
 all: rtl
 
@@ -93,6 +93,13 @@ slice-loads: layout
 tile-png: layout
 	mkdir -p doc
 	$(PYTHON_EXE) layout/render_tile.py build/layout/nik_tile.gds doc/nik_tile.png
+
+# pictures of every drawn block
+block-png: layout
+	mkdir -p doc
+	for block in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/render_tile.py build/layout/$$block.gds doc/$$block.png || exit 1; \
+	done
 
 # crossings of the corners, each block's shortest bench
 # Kept out of CI. Each run logs to build/crossings, and a failed run does not stop the others.

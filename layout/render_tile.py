@@ -1,4 +1,4 @@
-# Tile layout picture
+# Block layout picture
 
 import sys
 
@@ -42,9 +42,10 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 
-# size the picture to the tile's aspect ratio
+# size the picture to the block's aspect ratio, 2000 pixels on its longer side
 box = view.active_cellview().cell.dbbox()
-height = 2000
-width = int(height * box.width() / box.height()) + 40
+scale = 2000 / max(box.width(), box.height())
+height = int(scale * box.height()) + 40
+width = int(scale * box.width()) + 40
 view.save_image_with_options(png_path, width, height, 0, 0, 0, db.DBox(), False)
 print(f"wrote {png_path} ({width} x {height})")
