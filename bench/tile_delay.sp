@@ -2,13 +2,16 @@ Nikspread tile clock to output
 
 .include bench/nik_supplies.spice
 
-* blocks around the tile
-* The models configuration supplies its own cells in place of these copies, so one deck
-* serves both configurations.
+* tile, clock and the blocks around them
+* A configuration supplies its own cells in place of these copies: the models configuration
+* every block, the clock configuration the drawn clock alone.
+.include analog/nik_tile.spice
+.include analog/nik_preamp.spice
+.include analog/nik_comparator.spice
+.include analog/nik_clkdrv.spice
 .include analog/nik_ladder.spice
 .include analog/nik_bias.spice
 .include analog/nik_clock.spice
-.include analog/nik_clkdrv.spice
 
 * timing: first sample at 5 ns, decisions measured on cycles 3 to 6
 .param tclk=5n tfirst=5n overdrive=5m
