@@ -45,7 +45,10 @@ plots:
 # full sign-off, every bench at every corner, and the drawn tile
 signoff: rtl layout
 	signoff run $(CONFIG)
-	signoff run signoff/nikspread_tile.toml
+	for config in signoff/nikspread_*.toml; do \
+	  case $$config in *.limits.toml|*.blocks.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build
@@ -53,7 +56,7 @@ clean:
 # drawn blocks
 # Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so the pSD of each
 # resistor cell is copied onto the layers that it lacks.
-DRAWN := nik_tile nik_input nik_bias
+DRAWN := nik_tile nik_input nik_bias nik_ladder nik_clock
 
 define RESISTOR_LAYERS
 import sys

@@ -265,11 +265,14 @@ signed-off macro added S1 to S5 and N1 to N5.
        182.6 um, larger than the kit's 30 um Magic unit, and the macro's MIM
        is about 299,000 um2, 1.7 times the kit's recommendation for a chip.
      - serious
-     - Not built yet: every cap_cmim becomes a unit of at most 30 by 30 um
-       with at most 150,000 um2 in all, with the periphery drawn.
-     - Open: pending rows ``mim_budget``, ``input_drawn`` and
-       ``ladder_drawn``; the drawn periphery brings the AC run of the
-       extracted input network and its DRC and LVS.
+     - Every cap_cmim is a unit of at most 30 by 30 um, written as repeated
+       instances: 72 units a side couple the input (97.6 pF), two hold the
+       centre tap and three each reference line. The macro's MIM is
+       149,251 um2.
+     - ``signoff/nikspread_input.toml`` (DRC, LVS of 148 devices, rows
+       ``input_noise`` and ``input_corner``: 14.1 to 18.8 MHz from the
+       extracted network, the highest at ff_cold); the note on the coupling
+       units. The ladder's drawn units stay open under ``ladder_drawn``.
    * - S4
      - The trim on ten threshold sets of known sigma that the project had not
        seen set the nearest code in 7 of 10 and was one code off in 3.
@@ -282,10 +285,13 @@ signed-off macro added S1 to S5 and N1 to N5.
      - The datasheet gives no high-pass corner of the input, no size of any
        block and no gain of the count or its spread from die to die.
      - moderate
-     - Not built yet: these come with the drawn periphery, from an AC run of
-       the extracted input network and from the model bench.
-     - Open: pending rows ``input_drawn``, ``ladder_drawn``, ``bias_drawn``
-       and ``clock_drawn``.
+     - The datasheet lists each drawn block with its size and MIM area, and
+       the input's high-pass corner at every corner from the input
+       configuration's AC run of the extracted network. The ladder's split
+       at every code and the count's gain over the drawn sets are not yet
+       there.
+     - Row ``input_corner`` of ``signoff/nikspread_input.toml``; open items
+       ``periphery_extracted``, ``ladder_drawn`` and ``clock_drawn``.
    * - N1
      - The first CPU levers could not reach 60 minutes: the fault that moves a
        model figure reran 8 model runs with searches (43 minutes of wall time).
