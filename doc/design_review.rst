@@ -272,7 +272,8 @@ signed-off macro added S1 to S5 and N1 to N5.
      - ``signoff/nikspread_input.toml`` (DRC, LVS of 148 devices, rows
        ``input_noise`` and ``input_corner``: 14.1 to 18.8 MHz from the
        extracted network, the highest at ff_cold); the note on the coupling
-       units. The ladder's drawn units stay open under ``ladder_drawn``.
+       units; ``signoff/nikspread_ladder.toml`` (DRC, LVS, ``ladder_noise``)
+       for the ladder's six units.
    * - S4
      - The trim on ten threshold sets of known sigma that the project had not
        seen set the nearest code in 7 of 10 and was one code off in 3.
@@ -285,13 +286,14 @@ signed-off macro added S1 to S5 and N1 to N5.
      - The datasheet gives no high-pass corner of the input, no size of any
        block and no gain of the count or its spread from die to die.
      - moderate
-     - The datasheet lists each drawn block with its size and MIM area, and
+     - The README and the datasheet list each drawn block with its size and
+       MIM area, and
        the input's high-pass corner at every corner from the input
        configuration's AC run of the extracted network. The ladder's split
        at every code and the count's gain over the drawn sets are not yet
        there.
-     - Row ``input_corner`` of ``signoff/nikspread_input.toml``; open items
-       ``periphery_extracted``, ``ladder_drawn`` and ``clock_drawn``.
+     - Row ``input_corner`` of ``signoff/nikspread_input.toml`` in the
+       clean-clone CI run named in the README; open item ``periphery_extracted``.
    * - N1
      - The first CPU levers could not reach 60 minutes: the fault that moves a
        model figure reran 8 model runs with searches (43 minutes of wall time).

@@ -106,11 +106,11 @@ Draw the datasheet's plots from a sign-off run of the macro configuration (it in
 make plots PLOT_SPEC=build/signoff/nikspread/spec
 ```
 
-Draw the tile from its script into `build/layout/nik_tile.gds`, and render its picture:
+Draw every block from its script into `build/layout/` (`make layout DRAWN=nik_ladder` draws one), and render the pictures:
 
 ```
 make layout
-make tile-png
+make block-png
 ```
 
 The slice and preamp benches carry the wiring that the tile's extraction finds on slice 0's nets, in `bench/nik_slice_loads.spice`. After you change the layout, extract the tile and write that file again:
@@ -178,18 +178,32 @@ The longest whole-macro run took 24.1 minutes of wall time in the first round, w
 
 | Block | File | Contents |
 |---|---|---|
-| nik_input | analog/nik_input.spice | coupling cap_cmim (4 x 50 pF a side), 2 x 50 ohm rppd termination, 22 pF centre-tap decoupling |
-| nik_ladder | analog/nik_ladder.spice | 30 rppd segments, two binary transmission-gate trees for taps 15 + k and 15 - k, code buffers, 4 pF on each reference line |
-| nik_bias | analog/nik_bias.spice | replica of 16 slice stacks (32 input devices on the ladder midpoint over 16 tails) that sets the tail gate line, and its decoupling |
+| nik_input | analog/nik_input.spice, layout/nik_input.tcl | coupling cap_cmim (72 units of 30 um a side, 97.6 pF), 2 x 50 ohm rppd termination, 2 units of centre-tap decoupling, drawn in Magic Tcl |
+| nik_ladder | analog/nik_ladder.spice, layout/nik_ladder.tcl | 30 rppd segments, two binary transmission-gate trees for taps 15 + k and 15 - k, code buffers, 3 cap_cmim units (about 4 pF) on each reference line, drawn in Magic Tcl |
+| nik_bias | analog/nik_bias.spice, layout/nik_bias.tcl | replica of 16 slice stacks (32 input devices on the ladder midpoint over 16 tails) that sets the tail gate line, and its decoupling, drawn in Magic Tcl |
 | nik_preamp | analog/nik_preamp.spice | input pair and reference pair (0.6 by 0.13 um) summing at shared rhigh loads of about 52 kohm, tails in triode at 7 uA each |
 | nik_comparator | analog/nik_comparator.spice | double-tail latch, NOR SR latch, line buffer |
 | nik_clkdrv | analog/nik_clkdrv.spice | tile clock driver, CLK and CLKB for four comparators |
-| nik_clock | analog/nik_clock.spice | clock receiver, trunk driver, CLKD delay |
+| nik_clock | analog/nik_clock.spice, layout/nik_clock.tcl | clock receiver, trunk driver, CLKD delay, drawn in Magic Tcl |
 | nik_tile | analog/nik_tile.spice, layout/nik_tile.tcl | four slices (A, B, A, B), one clock driver, 0.55 pF on each reference line, drawn in Magic Tcl |
 | nik_array | analog/nik_array.spice | 16 tiles |
 | nikspread | analog/nikspread.spice | the macro, with the counter co-simulated through d_cosim |
 | nik_counter | rtl/nik_counter.sv, flow/counter_flow.tcl | ones counter, input and output registers on CLKD, reset synchroniser, and its OpenROAD flow with sg13g2_stdcell |
 | nik_model | model/nik_model.sv, model/nik_model_run.sv | real-number model of the macro around the counter's RTL, and the runner that the benches drive |
+
+### Drawn blocks
+
+Each drawn block is built by its own Magic Tcl script from the kit's device generators (`make layout`) and signed off alone in a configuration of kind analog, which holds it to zero DRC errors, an LVS match and its rows on its extracted netlist. The four-slice tile is also extracted in every macro bench that uses it. The ladder, input network, bias and clock are not yet extracted in the macro configuration, whose rows still simulate their schematics (open item `periphery_extracted`).
+
+| Block | Size | MIM | Configuration | Its row, extracted |
+|---|---|---|---|---|
+| nik_tile (16 in the macro) | 41.6 by 147.5 um | 737 um2 each, 11,796 um2 in all | signoff/nikspread_tile.toml | tile_kickback |
+| nik_input | 607.2 by 262.4 um | 131,400 um2 | signoff/nikspread_input.toml | input_noise, input_corner |
+| nik_ladder | 208.1 by 85.4 um | 5,400 um2 | signoff/nikspread_ladder.toml | ladder_noise |
+| nik_bias | 74.6 by 29.3 um | 625 um2 | signoff/nikspread_bias.toml | bias_margin |
+| nik_clock | 26.5 by 8.6 um | 30 um2 | signoff/nikspread_clock.toml | clock_delay, with the tile extracted too |
+
+The macro's MIM is 149,251 um2 in cap_cmim units of at most 30 by 30 um, inside the kit's recommendation of 174,800 um2 for a whole chip (rule MIM.gR). `make block-png` renders each block into `doc/`.
 | trim | trim/nik_trim.tcl | the tester's trim procedure |
 
 ## Ports
