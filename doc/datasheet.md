@@ -85,6 +85,28 @@ Every figure is from the clean-clone `.ci/run` of commit 95e7244 on 2026-12-24, 
 
 The drawn tile passes DRC with no error and LVS with a match. Setup margin of the decision lines at the counter's input register is 1.39 ns or more (ss_hot) in the whole-macro DC runs.
 
+## Drawn blocks
+
+Every block of the periphery is drawn in Magic Tcl from the kit's generators and signed off alone, each with zero DRC errors and an LVS match, in the clean-clone `.ci/run` of 454cc65 on 2026-12-24. Its row is simulated on its extracted netlist with the rest of the macro as schematic (the clock's row with the tile extracted too). The macro's own rows above still simulate the ladder, input network, bias and clock as schematic.
+
+| Block | Size | MIM | LVS | Row on the extracted block | Result |
+|---|---|---|---|---|---|
+| nik_tile | 41.6 by 147.5 um | 737 um2 | 138 devices | tile_kickback, at most 2 mV | met at all four corners |
+| nik_input | 607.2 by 262.4 um | 131,400 um2 | 148 devices | input_noise, at most 200 uV rms | 42.2 to 49.4 uV (ss_hot) |
+| nik_ladder | 208.1 by 85.4 um | 5,400 um2 | 172 devices | ladder_noise, at most 200 uV rms | 42.2 to 49.4 uV (ss_hot) |
+| nik_bias | 74.6 by 29.3 um | 625 um2 | 49 devices | bias_margin, at least 60 deg | 87.8 (ss_cold) to 88.2 deg |
+| nik_clock | 26.5 by 8.6 um | 30 um2 | 10 devices | clock_delay at ss_hot, at most 2.0 ns | 1.18 ns |
+
+The macro holds 16 tiles, so its MIM is 149,251 um2, inside the kit's recommendation of 174,800 um2 for a whole chip (rule MIM.gR). Every cap_cmim is a unit of at most 30 by 30 um.
+
+The input's high-pass corner, from an AC run of the extracted input network with a 50 ohm source a side and the centre tap held through 510 ohm (bench `input_ac`, row input_corner, at most 20 MHz):
+
+| Corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| High-pass corner | 16.2 MHz | 14.1 MHz | 14.2 MHz | 18.8 MHz |
+
+The ladder's split at every code against k x 5 mV, and the count's gain at zero input with its spread over the 20 drawn sets, are not in this datasheet yet.
+
 ## Typical curves
 
 ![Mean count against DC level](nik_count_levels.png)
