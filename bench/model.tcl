@@ -76,5 +76,8 @@ puts [format "gain_ratio = %.4f" $gain]
 puts [format "slice_noise_uv = %.1f" [expr {1e6 * $slice_noise}]]
 puts [format "common_noise_uv = %.1f" [expr {1e6 * $common_noise}]]
 puts "threshold_steps = [dict get $search steps]"
+foreach name {median min max} {
+    puts [format "count_gain_%s_per_mv = %.4f" $name [expr {1e-3 * [dict get $summary gain_$name]}]]
+}
 puts [format "sfdr_db = %.2f" [dict get $summary sfdr_db]]
 puts [format "hd3_reduction_db = %.2f" [dict get $summary hd3_reduction_db]]

@@ -107,6 +107,9 @@ proc nik::sets::run {directory sigma gain deltas slice_noise common_noise {sets 
             set sfdr [nik::spectrum::sfdr_db $after $tone_bin]
             set third_before [nik::spectrum::harmonic_level $before $tone_bin 3]
             set third_after [nik::spectrum::harmonic_level $after $tone_bin 3]
+            set_code $trimmed
+            set levels [gain_levels $sigma]
+            set count_gain [count_gain $levels [measure $model $draw $levels]]
         } message]} {
             error "set $draw: $message"
         }
@@ -115,18 +118,47 @@ proc nik::sets::run {directory sigma gain deltas slice_noise common_noise {sets 
         set reduction [expr {20.0 * log10($third_before / $third_after)}]
         lappend results [dict create sigma [dict get $trim sigma] offset [dict get $trim offset] \
             code $trimmed sfdr $sfdr third_before $third_before third_after $third_after \
-            reduction $reduction before $before after $after]
-        nik::bench::say [format "set %2d: sigma estimate %.1f mV, offset %.1f mV, code %d, SFDR %.1f dB, third harmonic %.3f to %.3f counts (%.1f dB)" \
+            reduction $reduction before $before after $after gain $count_gain]
+        nik::bench::say [format "set %2d: sigma estimate %.1f mV, offset %.1f mV, code %d, SFDR %.1f dB, third harmonic %.3f to %.3f counts (%.1f dB), gain %.3f counts/mV" \
             $draw [expr {1e3 * [dict get $trim sigma]}] [expr {1e3 * [dict get $trim offset]}] $trimmed \
-            $sfdr $third_before $third_after $reduction]
+            $sfdr $third_before $third_after $reduction [expr {1e-3 * $count_gain}]]
     }
     return $results
 }
 
-# take the medians and the codes over the sets
+# input levels of the count's gain: nine, evenly from -sigma/2 to +sigma/2
+proc nik::sets::gain_levels {sigma} {
+    set levels {}
+    for {set i -4} {$i <= 4} {incr i} {
+        lappend levels [expr {$i * $sigma / 8.0}]
+    }
+    return $levels
+}
+
+# the count's gain in counts per volt: the least-squares slope of the mean count on the level
+proc nik::sets::count_gain {levels counts} {
+    if {[llength $levels] < 2 || [llength $levels] != [llength $counts]} {
+        error "a gain needs two levels or more and a count for each: [llength $levels] levels, [llength $counts] counts"
+    }
+    foreach value [concat $levels $counts] {
+        if {![nik::trim::finite $value]} { error "'$value' is not a number" }
+    }
+    set level_mean [nik::bench::mean $levels]
+    set count_mean [nik::bench::mean $counts]
+    set sxx 0.0
+    set sxy 0.0
+    foreach level $levels count $counts {
+        set sxx [expr {$sxx + ($level - $level_mean) ** 2}]
+        set sxy [expr {$sxy + ($level - $level_mean) * ($count - $count_mean)}]
+    }
+    if {$sxx <= 0} { error "the levels do not spread" }
+    return [expr {$sxy / $sxx}]
+}
+
+# take the medians and the codes over the sets, and the count's gain with its spread
 proc nik::sets::summary {results} {
     if {[llength $results] == 0} { error "no sets to sum up" }
-    foreach key {sfdr reduction code} {
+    foreach key {sfdr reduction code gain} {
         set $key {}
         foreach result $results {
             if {![dict exists $result $key]} { error "a set holds no $key" }
@@ -135,8 +167,10 @@ proc nik::sets::summary {results} {
             lappend $key $value
         }
     }
+    set gain [lsort -real $gain]
     return [dict create sfdr_db [nik::bench::median $sfdr] \
-        hd3_reduction_db [nik::bench::median $reduction] codes $code]
+        hd3_reduction_db [nik::bench::median $reduction] codes $code \
+        gain_median [nik::bench::median $gain] gain_min [lindex $gain 0] gain_max [lindex $gain end]]
 }
 
 # print the split of each code

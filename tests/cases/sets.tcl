@@ -88,6 +88,23 @@ if {$status} {
     record sets_reduction_known [expr {[llength $thetas] == 64 && $code == $chosen && $code > 0
         && abs([dict get $result reduction] - $expected) < 0.01}] \
         "code $code (from the estimate $chosen), reduction [dict get $result reduction] dB, expected $expected dB"
+
+    # the count's gain at the trimmed code: the slope through the ideal counts of the same levels
+    set levels [nik::sets::gain_levels 42e-3]
+    set counts {}
+    foreach level $levels {
+        set count 0
+        set slice 0
+        foreach theta $thetas {
+            set sign [expr {$slice % 2 == 0 ? 1 : -1}]
+            if {$level - $theta - $sign * [lindex $ideal $code] > 0} { incr count }
+            incr slice
+        }
+        lappend counts $count
+    }
+    set expected [nik::sets::count_gain $levels $counts]
+    record sets_gain_known [expr {abs([dict get $result gain] - $expected) < 1e-6 * $expected}] \
+        "gain [dict get $result gain] counts/V at code $code, expected $expected"
 }
 
 # give no reduction when the split is zero at every code
@@ -107,14 +124,41 @@ foreach {name arguments} [list \
 }
 
 # take the medians and the codes in either order
-set low [dict create sfdr 20.0 reduction 3.0 code 7]
-set middle [dict create sfdr 24.0 reduction 8.0 code 8]
-set high [dict create sfdr 30.0 reduction 12.0 code 9]
+set low [dict create sfdr 20.0 reduction 3.0 code 7 gain 300.0]
+set middle [dict create sfdr 24.0 reduction 8.0 code 8 gain 450.0]
+set high [dict create sfdr 30.0 reduction 12.0 code 9 gain 350.0]
 set forward [nik::sets::summary [list $low $middle $high]]
 set backward [nik::sets::summary [list $high $middle $low]]
 record sets_summary [expr {[dict get $forward sfdr_db] == 24.0 && [dict get $forward hd3_reduction_db] == 8.0
     && [dict get $backward hd3_reduction_db] == 8.0 && [dict get $forward codes] eq {7 8 9}
     && [dict get $backward codes] eq {9 8 7}}] "gave $forward and $backward"
+set gains {}
+foreach summary [list $forward $backward] {
+    lappend gains [dict get $summary gain_median] [dict get $summary gain_min] [dict get $summary gain_max]
+}
+record sets_summary_gain [expr {$gains eq {350.0 300.0 450.0 350.0 300.0 450.0}}] \
+    "median, least and most gains in either order: $gains"
+record sets_summary_no_gain [catch {nik::sets::summary [list $low [dict remove $middle gain]]}] \
+    "a set without a gain was summed up"
+
+# the count's gain: a straight line of known slope, in either order of the levels
+set levels [nik::sets::gain_levels 40e-3]
+set counts [lmap level $levels { expr {32.0 + 370.0 * $level} }]
+set forward [nik::sets::count_gain $levels $counts]
+set backward [nik::sets::count_gain [lreverse $levels] [lreverse $counts]]
+record sets_count_gain [expr {abs($forward - 370.0) < 1e-9 && abs($backward - 370.0) < 1e-9
+    && [lindex $levels 0] == -20e-3 && [lindex $levels end] == 20e-3 && [llength $levels] == 9}] \
+    "gave $forward and $backward counts/V over $levels"
+set falling [lmap level $levels { expr {32.0 - 185.0 * $level} }]
+record sets_count_gain_sign [expr {abs([nik::sets::count_gain $levels $falling] + 185.0) < 1e-9}] \
+    "a falling count gave [nik::sets::count_gain $levels $falling]"
+foreach {name arguments} [list \
+        sets_count_gain_short [list $levels [lrange $counts 1 end]] \
+        sets_count_gain_garbled [list $levels [lreplace $counts 2 2 nan]] \
+        sets_count_gain_one [list {0.0} {32.0}] \
+        sets_count_gain_flat [list {0.01 0.01 0.01} {30.0 32.0 34.0}]] {
+    record $name [catch {nik::sets::count_gain {*}$arguments} message] "gave $message"
+}
 record sets_summary_empty [catch {nik::sets::summary {}}] "no sets gave a summary"
 record sets_summary_missing [catch {nik::sets::summary [list $low [dict remove $middle reduction]]}] \
     "a set without a reduction was summed up"
