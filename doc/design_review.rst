@@ -249,7 +249,10 @@ signed-off macro added S1 to S5 and N1 to N5.
      - The clean-clone CI run of 95e7244: 42.1 minutes on 8 cores, rows 40.3,
        faults 1.8, tests 1.9 beside; the tile configuration took 5.1 minutes
        beside the rows against its 2-minute budget, which stays in
-       ``signoff/pending``. The README's CPU section tabulates it.
+       ``signoff/pending``. With every block drawn and extracted, the run of
+       8e0b577 took 53.6 minutes, its rows 50.4 against the 45-minute budget,
+       which stands in ``signoff/pending`` too. The README's CPU section
+       tabulates it.
    * - S2
      - The bias loop's stability and start-up rows were the project's own, so
        a change to the project's configuration could drop them.
@@ -273,7 +276,10 @@ signed-off macro added S1 to S5 and N1 to N5.
        ``input_noise`` and ``input_corner``: 14.1 to 18.8 MHz from the
        extracted network, the highest at ff_cold); the note on the coupling
        units; ``signoff/nikspread_ladder.toml`` (DRC, LVS, ``ladder_noise``)
-       for the ladder's six units.
+       for the ladder's six units; every row of ``signoff/nikspread.toml``
+       with the input network, ladder, bias and clock extracted, in the
+       clean-clone CI run of 8e0b577 (SIGNOFF PASS in all six
+       configurations).
    * - S4
      - The trim on ten threshold sets of known sigma that the project had not
        seen set the nearest code in 7 of 10 and was one code off in 3.
@@ -287,13 +293,20 @@ signed-off macro added S1 to S5 and N1 to N5.
        block and no gain of the count or its spread from die to die.
      - moderate
      - The README and the datasheet list each drawn block with its size and
-       MIM area, and
-       the input's high-pass corner at every corner from the input
-       configuration's AC run of the extracted network. The ladder's split
-       at every code and the count's gain over the drawn sets are not yet
-       there.
-     - Row ``input_corner`` of ``signoff/nikspread_input.toml`` in the
-       clean-clone CI run named in the README; open item ``periphery_extracted``.
+       MIM area and the macro's MIM in all, and say which blocks each row
+       extracts. The datasheet gives the input's high-pass corner at every
+       corner from the input configuration's AC run of the extracted network,
+       the ladder's split at every code against k x 5 mV from the model
+       bench's operating points of the extracted ladder (1 % short at every
+       code, from the 10 ohm reference source resistance of the bench), and
+       the count's gain at the trimmed code over the 20 drawn sets at every
+       corner and seed (medians 0.36 to 0.55 counts/mV, about 30 % spread
+       over the sets).
+     - Row ``input_corner`` of ``signoff/nikspread_input.toml``, the model
+       bench's printed split and gain figures (``delta_mv_*``,
+       ``count_gain_*``) and the test cases ``sets_gain_known``,
+       ``sets_count_gain*`` and ``sets_summary_gain``, all in the clean-clone
+       CI run of 8e0b577.
    * - N1
      - The first CPU levers could not reach 60 minutes: the fault that moves a
        model figure reran 8 model runs with searches (43 minutes of wall time).
@@ -335,8 +348,9 @@ signed-off macro added S1 to S5 and N1 to N5.
        about 1 dB of median SFDR but spreads the count's gain from die to die
        by 24.5 % instead of 16.8 %.
      - not a fault
-     - No change: the specified trim stays the only one. The count's gain and
-       its spread come into the datasheet with the drawn periphery (S5).
+     - No change: the specified trim stays the only one. The datasheet gives
+       the count's gain and its spread at the specified trim (S5), taken as
+       the slope over +-sigma/2, which is not the measure of this finding.
      - The trim's test cases ``trim_*``.
    * - N5
      - Copying the new lock breaks the configuration: the four locked bias

@@ -18,62 +18,66 @@ Sixty-four slices compare the differential input with a shared reference. Their 
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 95e7244 on 2026-12-24, with the shared lock beside it and an empty HOME, which took 42 minutes on 8 cores. It ran the tests (311 passed, 0 failed) and `signoff run` on both configurations, passed the lock check in each and ended with exit status 0. The four-slice tile is the netlist that signoff extracts from its drawn layout (capacitance only) in every bench that uses the tile: macro_dc, macro_tone, tile_delay, tile_kick, noise and model. The slice and preamp benches, and the slice deck inside the model bench, simulate one slice as schematic, with the capacitance that the extraction finds on each of its nets put beside it. The slice bench sees the ladder at code 0 as its output resistance and decoupling. The bias, ladder, input network and clock are schematic. Mismatch rows use the fixed seeds of the sign-off configuration. Figures of the model come from the real-number model, whose parameters that run took from the transistor decks at the same corner and seed.
+Every figure below is from one `.ci/run` on a clean clone of commit 8e0b577 on 2026-12-24, with the shared lock beside it and an empty HOME, which took 53.6 minutes on 8 cores. It ran the tests (320 passed, 0 failed) and `signoff run` on all six configurations, passed the lock check in each and ended with exit status 0. Every block that is drawn is the netlist that signoff extracts from its layout (capacitance only) in every bench that uses it: the 16 four-slice tiles, the input network, the reference ladder, the tail bias and the clock. The slice's own blocks (preamplifier, comparator, clock driver) have no layout of their own; where a bench uses them alone they are schematic, with the capacitance that the tile's extraction finds on each slice net put beside them. The last column says which blocks were extracted in each row. Mismatch rows use the fixed seeds of the sign-off configuration. Figures of the model come from the real-number model, whose parameters that run took from the transistor decks at the same corner and seed.
 
-Both configurations end SIGNOFF PASS: every row of the macro configuration is met, and its three planted faults are caught; the tile configuration passes its checks and its fault.
+All six configurations end SIGNOFF PASS: every row of the macro configuration is met and its three planted faults are caught, and each drawn block passes DRC, LVS and its own row alone (section "Drawn blocks"). signoff labels the rows of macro_dc, model, slice, preamp, the bias benches and the tile benches "met on the schematic" because those benches also use a schematic slice block (the model's slice deck, the 64 preamplifiers that load the bias line, the 15 clock drivers that load the trunk); the rows of macro_tone, noise and split it labels "met".
 
-| Row | Limit | Result | Corners | Bench | From |
+| Row | Limit | Result | Corners | Bench | Extracted in the row |
 |---|---|---|---|---|---|
-| slice_sigma | 25 to 60 mV | 32.4 (ss_cold) to 43.7 mV (ff_cold) | all four, 64 samples each | slice | schematic slice |
-| macro_monotonic | smallest rise at least 0 counts | 1 count (ss_hot and ss_cold, both seeds) to 2.5 counts | all four, two seeds | macro_dc | extracted tile |
-| macro_resolved | 0 slice-cycles | 0 in every run | all four, two seeds | macro_dc | extracted tile |
-| model_agreement | at most 2 counts | 0.0 (ss_hot, ss_cold) to 1.0 counts (tt, seed 2); 0.5 and 0.5 at ff_cold | all four, two seeds | macro_dc | extracted tile and model |
-| tone_amplitude | 18 to 36 counts | 27.3 and 30.2 counts | tt, two seeds | macro_tone | extracted tile |
-| tone_residual | at most 6 counts | 1.63 and 2.68 counts | tt, two seeds | macro_tone | extracted tile |
-| analog_power | at most 20 mW | 3.00 mW | tt, two seeds | macro_tone | extracted tile |
-| sfdr | at least 18 dB (stretch 24 dB) | 23.9 (ss_hot, seed 2) to 24.8 dB; the stretch row is met in 5 of 8 runs | all four, two seeds | model | model |
-| hd3_reduction | at least 6 dB | 7.1 (ff_cold) to 9.5 dB | all four, two seeds | model | model |
-| clock_to_output | at most 2.0 ns at ss_hot | 1.18 ns | ss_hot | tile_delay | extracted tile |
-| kickback | at most 2 mV (stretch 1 mV) | 0.11 to 0.29 mV (ff_cold) | all four | tile_kick | extracted tile |
-| tile_kickback | at most 2 mV, tile alone | met at all four corners (`signoff/nikspread_tile.toml`, SIGNOFF PASS) | all four | tile_kick | extracted tile |
-| common_noise | at most 200 uV rms | 41.1 to 48.1 uV rms, estimate from .noise | all four | noise | extracted tile |
+| slice_sigma | 25 to 60 mV | 32.4 (ss_cold) to 43.6 mV (ff_cold) | all four, 64 samples each | slice | bias; the slice is schematic with the tile's wiring beside it, the ladder its output resistance and decoupling |
+| macro_monotonic | smallest rise at least 0 counts | 1 count (ss_hot and ss_cold, both seeds) to 2 counts | all four, two seeds | macro_dc | tiles, input, ladder, bias, clock |
+| macro_resolved | 0 slice-cycles | 0 in every run | all four, two seeds | macro_dc | tiles, input, ladder, bias, clock |
+| model_agreement | at most 2 counts | 0.0 (ss_cold, ss_hot seed 1) to 1.5 counts (tt, seed 2); 0.5 and 0.1 at ff_cold | all four, two seeds | macro_dc | tiles, input, ladder, bias, clock; and the model |
+| tone_amplitude | 18 to 36 counts | 26.0 and 29.1 counts | tt, two seeds | macro_tone | tiles, input, ladder, bias, clock |
+| tone_residual | at most 6 counts | 2.75 and 1.45 counts | tt, two seeds | macro_tone | tiles, input, ladder, bias, clock |
+| analog_power | at most 20 mW | 2.99 mW | tt, two seeds | macro_tone | tiles, input, ladder, bias, clock |
+| sfdr | at least 18 dB (stretch 24 dB) | 23.9 (ss_hot, seed 2) to 24.8 dB; the stretch row is met in 5 of 8 runs | all four, two seeds | model | all five in the threshold, ladder and noise decks; one schematic slice for the gain ratio and the slice noise |
+| hd3_reduction | at least 6 dB | 7.19 (ff_cold) to 9.45 dB | all four, two seeds | model | as sfdr |
+| clock_to_output | at most 2.0 ns at ss_hot | 1.18 ns | ss_hot | tile_delay | tile, ladder, bias, clock |
+| kickback | at most 2 mV (stretch 1 mV) | 0.11 to 0.29 mV (ff_cold) | all four | tile_kick | tile, ladder, bias, clock |
+| tile_kickback | at most 2 mV, tile alone | 0.11 to 0.29 mV (ff_cold), `signoff/nikspread_tile.toml` | all four | tile_kick | tile; ladder, bias and clock schematic |
+| common_noise | at most 200 uV rms | 41.1 to 48.1 uV rms (ss_hot), estimate from .noise | all four | noise | tiles, input, ladder, bias, clock |
 | counter_bench | 0 failures | 0 (2,882 counts compared) | one run | counter_bench | RTL and model |
 | counter_reset | 0 unknown bits | 0 | one run | counter_bench | RTL and model |
 | counter_setup | at least 0 ns | 0.125 ns (slow Liberty corner) | one run, slow and fast | counter_flow | routed counter |
 | counter_hold | at least 0 ns | 0.110 ns (fast Liberty corner) | one run, slow and fast | counter_flow | routed counter |
 | counter_route | 0 markers | 0 | one run | counter_flow | routed counter |
-| preamp_bandwidth | at least 300 MHz | 369 (ss_cold) to 496 MHz | all four, 8 samples | preamp | schematic slice |
-| preamp_gain | 1.5 to 3 | 1.75 (ff_cold) to 2.73 (ss_cold) | all four, 8 samples | preamp | schematic slice |
-| preamp_current_cm | at most 10 % | 5.7 % (ss_cold) | all four, 8 samples | preamp | schematic slice |
-| preamp_gain_cm | at most 10 % | 5.2 % (ss_cold) | all four, 8 samples | preamp | schematic slice |
-| preamp_ratio_cm | at most 5 % | 3.7 % (ss_cold) | all four, 8 samples | preamp | schematic slice |
-| bias_phase_margin | at least 60 deg | 87.8 to 88.2 deg | all four | bias_loop | schematic |
-| bias_loop_gain | at least 26 dB | 39.6 to 44.9 dB | all four | bias_loop | schematic |
-| bias_start_ibias | at most 2000 ns | 993 to 995 ns | all four | bias_start | schematic |
-| bias_start_supply | at most 2000 ns | 876 to 938 ns | all four | bias_start | schematic |
-| bias_start_final | at most 1 % | under 0.0001 % | all four | bias_start | schematic |
-| tile_toggle | at most 2.0 ns | 0.46 to 1.18 ns (ss_hot) | all four | tile_delay | extracted tile |
-| split_hd3_reduction | at least 6 dB | 7.83 (ff_cold) to 7.87 dB | all four | split | ladder schematic and model |
+| preamp_bandwidth | at least 300 MHz | 368 (ss_cold) to 495 MHz | all four, 8 samples | preamp | bias, ladder; the slice is schematic with the tile's wiring |
+| preamp_gain | 1.5 to 3 | 1.75 (ff_cold) to 2.73 (ss_cold) | all four, 8 samples | preamp | bias, ladder |
+| preamp_current_cm | at most 10 % | 7.2 % (ss_cold, sample 4) | all four, 8 samples | preamp | bias, ladder |
+| preamp_gain_cm | at most 10 % | 5.8 % (ss_cold, sample 4) | all four, 8 samples | preamp | bias, ladder |
+| preamp_ratio_cm | at most 5 % | 3.7 % (ss_cold) | all four, 8 samples | preamp | bias, ladder |
+| bias_phase_margin | at least 60 deg | 87.8 (ss_cold) to 88.2 deg | all four | bias_loop | bias, ladder; 64 schematic preamplifiers on the line |
+| bias_loop_gain | at least 26 dB | 39.6 (ff_cold) to 44.9 dB | all four | bias_loop | bias, ladder |
+| bias_start_ibias | at most 2000 ns | 993 to 995 ns | all four | bias_start | bias, ladder; 64 schematic preamplifiers |
+| bias_start_supply | at most 2000 ns | 876 to 938 ns (ss_hot) | all four | bias_start | bias, ladder |
+| bias_start_final | at most 1 % | under 0.0001 % | all four | bias_start | bias, ladder |
+| tile_toggle | at most 2.0 ns | 0.46 to 1.18 ns (ss_hot) | all four | tile_delay | tile, ladder, bias, clock |
+| split_hd3_reduction | at least 6 dB | 7.83 (ff_cold) to 7.87 dB | all four | split | ladder; and the model |
 
-The drawn tile passes DRC with no error and matches its schematic in LVS (138 devices, 12 ports). It measures 41.6 by 147.5 um. All four planted faults are caught: `bias_half_replica` fails `preamp_gain_cm`, `ladder_vrn_on_vrp_tree` (the VRN tree's last stage on the VRP tree's nodes) gives a split of 0 mV at every code and a third-harmonic reduction of 0 dB in the split bench at every corner, which fails `split_hd3_reduction`, `counter_drops_slice` fails `counter_bench`, and `tile_reference_swap` fails the tile's LVS.
+Against the clean-clone CI run of 454cc65, the same circuits with the periphery schematic, preamp_current_cm rose from 5.7 to 7.2 % and preamp_gain_cm from 5.2 to 5.8 % at ss_cold, sample 4, as the extracted bias and ladder came in; model_agreement went from 1.0 to 1.5 counts at tt, seed 2, and tone_amplitude (25.8 and 29.2 counts), common_noise (41.1 to 48.2 uV) and bias_phase_margin moved by under 1 %. At tt with the layouts, before CI, macro_dc gave the same 1.0 and 1.5 counts; the decisions that differ there are of slices whose threshold lies within half a search step (0.5 mV) of a level.
 
-`model_agreement` is met at every corner and seed. It had missed at ff_cold (2.2 and 3.0 counts in the clean-clone CI run of b9a1d32) for two reasons, both in how the decks were run. The time step that ngspice's default trtol of 7 allows did not resolve the comparators' regeneration there: a threshold search at reltol=1e-3 lay 9.4 mV rms (up to 44 mV) from one at reltol=1e-5, and with trtol=1 it lies within 0.8 mV rms, as close as reltol=1e-4. And the threshold deck's operating point left every SR latch at its metastable point, which drew 6.6 mA through the latches and line buffers, let the supply sag 1.3 mV and put the thresholds 2.6 mV on average below those of the running macro. Both decks now run with trtol=1, the threshold deck holds each latch low in its operating point, and both use ngspice's KLU solver, which kept the cost within the budget. The notes "Model agreement at ff_cold and the transient tolerance" and "Threshold deck: SR latches at their metastable point" give the runs.
+All five planted faults are caught. `bias_half_replica` (eight of the replica's 16 tails left out of the schematic and the layout script alike, the row spread over its old length so that LVS still matches) fails `preamp_gain_cm` (up to 75.9 % at ss_cold; 16 of its 32 runs outside the limit). `ladder_vrn_on_vrp_tree` (the VRN tree's last stage on the VRP tree's nodes, in the schematic and the layout script alike) gives a split of 0 mV at every code and a third-harmonic reduction of 0 dB in the split bench at every corner, which fails `split_hd3_reduction`. `counter_drops_slice` fails `counter_bench`, `tile_reference_swap` fails the tile's LVS and `bias_tail_off_line` the bias's LVS.
 
-In one of the 2,560 operating points of the slice bench (ss_cold, sample 8, one bisection step) ngspice converged only through its transient fallback, which signoff notes. The bench's repeated first point moved by under 1 uV in that sample, so the mismatch draw and the preamplifier's operating point held there.
+`model_agreement` had missed at ff_cold (2.2 and 3.0 counts in the clean-clone CI run of b9a1d32) for two reasons, both in how the decks were run. The time step that ngspice's default trtol of 7 allows did not resolve the comparators' regeneration there: a threshold search at reltol=1e-3 lay 9.4 mV rms (up to 44 mV) from one at reltol=1e-5, and with trtol=1 it lies within 0.8 mV rms, as close as reltol=1e-4. And the threshold deck's operating point left every SR latch at its metastable point, which drew 6.6 mA through the latches and line buffers, let the supply sag 1.3 mV and put the thresholds 2.6 mV on average below those of the running macro. Both decks now run with trtol=1, the threshold deck holds each latch low in its operating point, and both use ngspice's KLU solver. The notes "Model agreement at ff_cold and the transient tolerance" and "Threshold deck: SR latches at their metastable point" give the runs.
+
+In one preamp run (ss_cold, sample 3) two operating points converged only through ngspice's transient fallback, which signoff notes. That sample's figures lie within the spread of the other seven at ss_cold (bandwidth 369.7 MHz against 368.2 to 391.1, gain 2.70 against 2.51 to 2.73).
 
 The benches print further figures that have no row:
 
 | Figure | Bench | Result |
 |---|---|---|
-| setup margin of D at the counter's input register | macro_dc | 1.39 ns (ss_hot, seed 2) to 2.23 ns |
-| slice-levels whose decision differs between model and transistors | macro_dc | 0 (ss_hot, ss_cold) to 3 (tt and ff_cold, seed 2) of 512 |
+| setup margin of D at the counter's input register | macro_dc | 1.02 ns (ss_hot, seed 2) to 2.19 ns |
+| slice-levels whose decision differs between model and transistors | macro_dc | 0 (ss_cold, ss_hot seed 1) to 4 (tt, seed 2) of 512 |
 | threshold search steps | macro_dc at 1 mV, model at 6 mV | 28 to 29, and 19 to 20 |
-| sigma of the 64 thresholds at code zero, 6 mV search | model | 27.1 (ss_cold) to 43.4 mV (ff_cold) |
+| sigma of the 64 thresholds at code zero, 6 mV search | model | 27.1 (ss_cold) to 43.0 mV (ff_cold) |
 | gain ratio of the reference pair to the input pair | model | 0.987 to 1.027 |
 | slice noise at the input, preamplifier alone, 1 kHz to 1 GHz | model | 0.75 to 1.05 mV rms |
-| split codes chosen by the trim for the 20 drawn sets | model | 4 to 11 |
+| split codes chosen by the trim for the 20 drawn sets | model | 4 to 10 |
+| ladder split at code 1 and at code 15 (against 5 and 75 mV) | model | 4.90 to 4.93 mV, and 74.21 to 74.32 mV |
+| count's gain at the trimmed code, median of the 20 sets | model | 0.36 (ff_cold) to 0.55 counts/mV (ss_cold), with 27 to 32 % standard deviation over the sets |
 
-Each block's shortest bench was also run at four crossings of the corners (slow and cold at 1.08 V, fast and hot at 1.08 V, slow transistors with low-corner passives, fast transistors with high-corner passives). The page "Crossings of the corners" tabulates them. The datasheet gives the macro's ports, operating conditions, trim and curves.
+Each block's shortest bench was also run at four crossings of the corners (slow and cold at 1.08 V, fast and hot at 1.08 V, slow transistors with low-corner passives, fast transistors with high-corner passives), before the periphery was drawn. The page "Crossings of the corners" tabulates them. The datasheet gives the macro's ports, operating conditions, trim and curves.
 
 ![Drawn tile](doc/nik_tile.png)
 
@@ -119,60 +123,70 @@ The slice and preamp benches carry the wiring that the tile's extraction finds o
 make slice-loads
 ```
 
-`make signoff` draws the tile, runs every bench at every corner and judges each row in both configurations: `signoff/nikspread.toml` for the macro and `signoff/nikspread_tile.toml` for the drawn tile alone (DRC, LVS and its kickback row). `.ci/run` does the same after the tests and prints `signoff/pending`. `make -j3 crossings` runs each block's shortest bench at the crossings of the corners, outside CI.
+`make signoff` draws every block, runs every bench at every corner and judges each row in all six configurations: `signoff/nikspread.toml` for the macro, and `signoff/nikspread_tile.toml`, `nikspread_input.toml`, `nikspread_ladder.toml`, `nikspread_bias.toml` and `nikspread_clock.toml` for each drawn block alone (DRC, LVS and its own rows). `.ci/run` does the same after the tests and prints `signoff/pending`. `make -j3 crossings` runs each block's shortest bench at the crossings of the corners, outside CI.
 
 ## CPU time
 
-The figures below are from the clean-clone `.ci/run` of 95e7244 on 2026-12-24 that gave the results above, on 8 cores (`nproc` printed 8) with an empty HOME. It took 42.1 minutes of wall time, and `time` around it measured 297 user core-minutes. The CI stamps give each phase its start and end:
+The figures below are from the clean-clone `.ci/run` of 8e0b577 on 2026-12-24 that gave the results above, on 8 cores (`nproc` printed 8) with an empty HOME. It took 53.6 minutes of wall time, and `time` around it measured 410 user core-minutes. The CI stamps give each phase its start and end:
 
 | Phase | Wall | Budget |
 |---|---|---|
-| build (`make rtl`, `make layout`) | 0.1 min | 5 min with the tests |
-| tests (`make test`, beside the sign-off) | 1.9 min | |
-| rows of the macro configuration | 40.3 min | 45 min |
-| planted faults of the macro configuration | 1.8 min | 5 min |
-| tile configuration (beside the macro configuration) | 5.1 min | 2 min |
-| whole `.ci/run` | 42.1 min | 60 min, aim 45 |
+| build (`make rtl`, `make layout` of the five blocks) | 0.2 min | 5 min with the tests |
+| tests (`make test`, beside the sign-off) | 4.1 min | |
+| rows of the macro configuration | 50.4 min | 45 min, missed |
+| planted faults of the macro configuration | 3.0 min | 5 min |
+| tile configuration (beside the macro configuration) | 8.7 min | 2 min, missed |
+| input configuration (beside) | 4.0 min | 2 min, missed |
+| ladder configuration (beside) | 4.4 min | 2 min, missed |
+| clock configuration (beside) | 4.3 min | 2 min, missed |
+| bias configuration (beside) | 1.2 min | 2 min |
+| whole `.ci/run` | 53.6 min | 60 min |
 
-The tests and the tile configuration start beside the macro configuration. The tile configuration took 5.1 minutes of wall time because it shared the cores with the first round of whole-macro runs, over its 2-minute budget. Its work was 8.4 core-minutes, about a minute of the 8 cores, and it ended 35 minutes before the rows did.
+The tests and the five block configurations start beside the macro configuration and share the cores with its first round of whole-macro runs, so four of them take longer than their 2-minute budget of wall time; together they did 24 core-minutes of work, about 3 minutes of the 8 cores, and the last of them ended 42 minutes before the rows did.
 
-`signoff run` ran with its default of one run per core, 8 at once, and started the runs in the order of the rows, the lock's first: macro_tone (2), macro_dc (8, corner by corner from tt), model (8), slice (256), tile_delay, tile_kick, noise, the counter and the bias benches, then the project's rows (split, preamp, bias_loop). The first round held both macro_tone runs and six macro_dc runs, each macro_dc with its threshold search beside its deck, so 14 ngspice processes shared the 8 cores for the first 11 to 13 minutes. The two macro_dc runs at ff_cold started at 07:49:50, 22 minutes in, with the model runs, and the last of them ended the rows at 08:08:14. The slices ran from 07:58 to 08:03 and the short benches after them. The three planted faults then ran side by side.
+`signoff run` ran with its default of one run per core, 8 at once, and started the runs in the order of the rows, the lock's first: macro_tone (2), macro_dc (8, corner by corner from tt), model (8), slice (256), tile_delay, tile_kick, noise, the counter and the bias benches, then the project's rows (split, preamp, bias_loop). The first round held both macro_tone runs and six macro_dc runs from 15:57:26, each macro_dc with its threshold search beside its deck, so 14 ngspice processes, and the block configurations' runs, shared the 8 cores until the searches ended at 16:13 to 16:15. The six macro_dc runs ended at 16:24:42 to 16:26:47. The two at ff_cold started then, with the model runs, and the later of them ended at 16:45:26; the short benches ended the rows at 16:47:29. The three planted faults then ran side by side.
 
-Each bench's core-minutes are its runs' spans, from the run's command file to its last file, each counted at the share of a core that it had (8 cores over the number of processes running at that instant, two for macro_dc during its search and for the counter flow). They add up to 328 core-minutes, so they are an upper bound against the 297 that `time` measured.
+Each bench's core-minutes are its runs' spans, from the run's command file to its last file, each counted at the share of a core that it had (8 cores over the number of processes running at that instant, two for macro_dc during its search and for the counter flow). They add up to 412 core-minutes, against the 410 that `time` measured.
 
 | Bench | Runs | Wall per run | Core-minutes |
 |---|---|---|---|
-| macro_dc | 8 (two seeds at four corners) | 18.1 to 23.5 min; the macro deck's analysis took 1,071 (ff_cold) to 1,390 s (ss_cold), and the search beside it 28 to 29 steps in 6.5 (ff_cold, second round) to 12.7 min | 182 (134 decks, 48 searches) |
-| model | 8 | 5.7 to 8.7 min, of which the search at 6 mV 3.8 to 5.8 min in 19 to 20 steps | 52 |
-| macro_tone | 2 (two seeds at tt) | 23.6 and 24.1 min | 35 |
-| slice | 256 (64 samples at four corners) | 3 to 5 s | 15 |
-| tile_kick | 4 | 1.7 to 2.0 min | 7 |
-| counter_flow | 1 | 2.3 min on two cores | 4 |
-| split | 4 | 1.0 to 1.1 min | 4 |
-| preamp | 32 (8 samples at four corners) | 5 to 8 s | 4 |
-| noise | 4 | 0.6 to 1.1 min | 3 |
-| tile_delay | 4 | 0.7 to 0.8 min | 3 |
-| bias_start | 4 | 0.75 to 0.83 min | 3 |
-| bias_loop | 4 | 4 to 8 s | 0.3 |
+| macro_dc | 8 (two seeds at four corners) | 20.1 (ff_cold, second round) to 29.4 min; the macro deck's analysis took 1,187 (ff_cold) to 1,715 s (tt), and the search beside it 28 to 29 steps in 7.4 (ff_cold) to 16.9 min | 214 (155 decks, 60 searches) |
+| model | 8 | 7.6 to 9.5 min, of which the search at 6 mV 4.5 to 6.1 min in 19 to 20 steps | 62 |
+| macro_tone | 2 (two seeds at tt) | 29.3 and 30.8 min | 42 |
+| slice | 256 (64 samples at four corners) | 3 to 7 s | 18 |
+| tile_kick | 4 | 2.6 to 3.4 min | 12 |
+| noise | 4 | 1.5 to 1.9 min | 7 |
+| split | 4 | 1.2 to 1.3 min | 5 |
+| preamp | 32 (8 samples at four corners) | 6 to 19 s | 5 |
+| tile_delay | 4 | 1.0 to 1.3 min | 4 |
+| bias_start | 4 | 1.1 to 1.3 min | 4 |
+| counter_flow | 1 | 2.2 min on two cores | 4 |
+| bias_loop | 4 | 5 to 9 s | 0.4 |
 | counter_bench | 1 | 2 s | under 0.1 |
-| planted faults: split under the ladder fault, preamp under bias_half_replica, counter_bench | 4, 32, 1 | 0.9 min, 5 to 8 s, 1 s | 7 |
-| tile configuration: tile_kick, DRC, LVS, extraction, its fault | 4 and one each | 4.3 to 4.9 min beside the first round | 8 |
-| tests | 311 cases | 1.9 min | 1 |
+| planted faults: split under the ladder fault, preamp under bias_half_replica, counter_bench | 4, 32, 1 | 1.4 to 1.5 min, 7 to 12 s, 3 s | 11 |
+| tile configuration: tile_kick, DRC, LVS, extraction, its fault | 4 and one each | 8.7 min beside the first round | 12 |
+| ladder, input, clock and bias configurations: noise, input_ac, tile_delay, bias_loop, DRC, LVS, extraction, the bias fault | 4 runs of each bench | 1.2 to 4.4 min beside the first round | 12 |
+| tests | 320 cases | 4.1 min beside the first round | 1 |
 
-Against the clean-clone run of a89e7ef (110 minutes, about 550 core-minutes) the time came from these changes, each compared with the bench before it at one seed and corner in a note under `doc/notes/`:
+Against the clean-clone run of 95e7244 (42.1 minutes, 297 core-minutes, only the tile extracted) the machine ran as fast: the counter's flow, which simulates no transistor, took 2.21 against 2.18 minutes. The time came from the circuits that every transistor bench now simulates:
+- The input's coupling is 72 cap_cmim units a side instead of one large device, and every drawn block is extracted. The macro deck's analysis grew from 1,071 to 1,390 s to 1,187 to 1,715 s, macro_tone from 23.6 and 24.1 to 29.3 and 30.8 minutes, noise from 0.6 to 1.1 to 1.5 to 1.9 minutes. At tt before CI, with 8 processes on 8 cores, macro_dc took 21.1 and macro_tone 21.9 minutes.
+- The extracted ladder carries 603 coupling capacitances between its tree nodes. tile_kick at tt, five runs side by side, took 184 s with every block extracted, 159 s with the ladder schematic and 161 s with the whole periphery schematic, and 188 and 189 s with the bias or the clock schematic.
+- The five block configurations and their checks add 24 core-minutes beside the first round.
+
+The rows' 45-minute budget and the 2-minute budget of four of the block configurations are missed, and stand in `signoff/pending`. The longest whole-macro run took 30.8 minutes of wall time in the first round against the architecture's 22 minutes.
+
+Against the clean-clone run of a89e7ef (110 minutes, about 550 core-minutes), these changes took the time off, each compared with the bench before it at one seed and corner in a note under `doc/notes/`:
 - macro_dc runs its threshold search beside its macro deck ("macro_dc: threshold search beside the macro deck").
 - The model bench searches to 6 mV instead of 3 mV. One transient that runs on through every step was tried and dropped, because it spread the thresholds outwards by about 2 % at seed 1 and missed the 0.2 mV condition on sigma ("Model bench: a threshold search that runs on, tried and dropped").
 - The threshold deck holds the SR latches through a conductance switched off before the clock edge instead of `.ic`, which took a quarter off each search step ("Threshold deck: the latches held by a switched conductance, not by .ic").
 - The slice bench alters its inputs without re-loading the deck and reads 2.4 ns after the edge ("Slice bench: the bisection in one transient"), and sees the ladder at code 0 as its output resistance and decoupling ("Slice bench: the ladder as its output resistance and decoupling").
 - The tone deck is solved with KLU ("macro_tone: KLU").
 - The ladder fault is aimed at the split bench instead of the model bench ("Split bench").
-- CI runs the tests and the tile configuration beside the macro configuration.
-
-The longest whole-macro run took 24.1 minutes of wall time in the first round, while 14 processes shared 8 cores, against the architecture's 22 minutes. By the estimate above each macro_tone run cost about 18 core-minutes.
+- CI runs the tests and the block configurations beside the macro configuration.
 
 ## Open items
 
-`signoff/pending` lists what is not met. Every row of the specification is met. Three budgets miss at a crossing of the corners: the comparator's delay at ss_bcs, the preamplifier's gain at the fast, hot crossing and the slice spread at ff_wcs and ss_cold_low. Each row gives its best figure and its attempts. The tile configuration's 2-minute budget of wall time is missed in CI, where it runs beside the first round of whole-macro runs (5.1 minutes, 8.4 core-minutes).
+`signoff/pending` lists what is not met. Every row of the specification is met. Three budgets miss at a crossing of the corners: the comparator's delay at ss_bcs, the preamplifier's gain at the fast, hot crossing and the slice spread at ff_wcs and ss_cold_low. Each row gives its best figure and its attempts. Two budgets of CI's wall time are missed: the rows of the macro configuration took 50.4 minutes against 45, and the tile, input, ladder and clock configurations 4.0 to 8.7 minutes each against 2, beside the first round of whole-macro runs.
 
 ## Blocks
 
@@ -190,10 +204,11 @@ The longest whole-macro run took 24.1 minutes of wall time in the first round, w
 | nikspread | analog/nikspread.spice | the macro, with the counter co-simulated through d_cosim |
 | nik_counter | rtl/nik_counter.sv, flow/counter_flow.tcl | ones counter, input and output registers on CLKD, reset synchroniser, and its OpenROAD flow with sg13g2_stdcell |
 | nik_model | model/nik_model.sv, model/nik_model_run.sv | real-number model of the macro around the counter's RTL, and the runner that the benches drive |
+| trim | trim/nik_trim.tcl | the tester's trim procedure |
 
 ### Drawn blocks
 
-Each drawn block is built by its own Magic Tcl script from the kit's device generators (`make layout`) and signed off alone in a configuration of kind analog, which holds it to zero DRC errors, an LVS match and its rows on its extracted netlist. The four-slice tile is also extracted in every macro bench that uses it. The ladder, input network, bias and clock are not yet extracted in the macro configuration, whose rows still simulate their schematics (open item `periphery_extracted`).
+Each drawn block is built by its own Magic Tcl script from the kit's device generators (`make layout`) and signed off alone in a configuration of kind analog, which holds it to zero DRC errors, an LVS match and its rows on its extracted netlist, with the blocks around it schematic (the clock's row with the tile extracted too). The macro configuration extracts all five in every bench that uses them; the Results table says which in each row. Figures below are from the clean-clone CI run of 8e0b577.
 
 | Block | Size | MIM | Configuration | Its row, extracted |
 |---|---|---|---|---|
@@ -204,7 +219,6 @@ Each drawn block is built by its own Magic Tcl script from the kit's device gene
 | nik_clock | 26.5 by 8.6 um | 30 um2 | signoff/nikspread_clock.toml | clock_delay, with the tile extracted too |
 
 The macro's MIM is 149,251 um2 in cap_cmim units of at most 30 by 30 um, inside the kit's recommendation of 174,800 um2 for a whole chip (rule MIM.gR). `make block-png` renders each block into `doc/`.
-| trim | trim/nik_trim.tcl | the tester's trim procedure |
 
 ## Ports
 

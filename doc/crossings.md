@@ -36,7 +36,7 @@ Each run is one `signoff sim bench/crossings.toml BENCH --corner CORNER --sample
 
 ## Results
 
-Every figure below comes from the runs that `make -j3 crossings` makes, each run on 2026-12-23 with the sources that this page is committed with. The preamp and tile_kick runs were repeated after a fix to how those benches refuse a failed measure, which left their figures unchanged. In tile_delay, tile_kick and noise the tile is the netlist extracted from its layout, as the layout key in both configurations sets it. All other blocks are schematics, in these benches and in the others. Mismatch is off except in the 16-sample slice runs, which use signoff's fixed seeds. The tables leave out the intermediate measures that a bench prints on its way, such as edge times and bisection points, which stay in the run logs.
+Every figure below comes from the runs that `make -j3 crossings` makes, each run on 2026-12-23 with the sources of commit 6fae94c, which last changed this page. They were not run again after the capacitors were resized and the periphery was drawn: `bench/crossings.toml` now takes the drawn input network, ladder, bias and clock extracted, as the macro configuration does, and these figures are from their schematics. The preamp and tile_kick runs were repeated after a fix to how those benches refuse a failed measure, which left their figures unchanged. In tile_delay, tile_kick and noise the tile is the netlist extracted from its layout, as the layout key in both configurations sets it. All other blocks are schematics, in these benches and in the others. Mismatch is off except in the 16-sample slice runs, which use signoff's fixed seeds. The tables leave out the intermediate measures that a bench prints on its way, such as edge times and bisection points, which stay in the run logs.
 
 A limit comes from the Nikspread specification limits or from a row of the sign-off configuration. A budget comes from Nikspread architecture, section Blocks and budgets.
 

@@ -21,7 +21,7 @@ Half of the slices (group A) see a reference of +delta and half (group B) see -d
 
 | Port | Direction | Function |
 |---|---|---|
-| INP, INN | analog input | differential input, AC-coupled through 200 pF a side, 100 ohm differential termination to the ladder midpoint |
+| INP, INN | analog input | differential input, AC-coupled through 97.6 pF a side (72 MIM units), 100 ohm differential termination to the ladder midpoint |
 | TP, TN | analog, test | slice-side input nodes for DC levels and the trim, left open in operation |
 | VREFH, VREFL | analog input | ladder ends. A difference of 75 mV gives 5 mV of delta per code |
 | IBIAS | analog input | bias current, 112 uA. Each preamplifier tail carries 1/16 of it at any input common mode |
@@ -49,49 +49,91 @@ puts "code [dict get $result code], sigma [dict get $result sigma] V, offset [di
 
 ## Performance
 
-Every figure is from the clean-clone `.ci/run` of commit 95e7244 on 2026-12-24, with `signoff run` on `signoff/nikspread.toml` and `signoff/nikspread_tile.toml`. Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 100 C, resistors and capacitors wcs), ss_cold (ss, 1.08 V, 0 C, wcs) and ff_cold (ff, 1.32 V, 0 C, bcs). Seeds are the fixed mismatch samples of the sign-off configuration. "Extracted tile" means the four-slice tile as extracted from its layout (capacitance only) with the other blocks as schematic.
+Every figure is from the clean-clone `.ci/run` of commit 8e0b577 on 2026-12-24, with `signoff run` on `signoff/nikspread.toml` and the five block configurations. Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 100 C, resistors and capacitors wcs), ss_cold (ss, 1.08 V, 0 C, wcs) and ff_cold (ff, 1.32 V, 0 C, bcs). Seeds are the fixed mismatch samples of the sign-off configuration. The last column says what each row simulates: "all extracted" is the macro with the 16 tiles, the input network, the ladder, the tail bias and the clock each as extracted from its layout (capacitance only); a schematic slice carries the capacitance that the tile's extraction finds on its nets.
 
 | Row | Limit | Result | Worst corner | Corners and seeds | From |
 |---|---|---|---|---|---|
-| Slice threshold sigma | 25 to 60 mV | 32.4 to 43.7 mV | ss_cold | four corners, 64 seeds each | schematic slice |
-| Mean count monotonic, eight DC levels over +-120 mV | smallest rise at least 0 | 1.0 to 2.5 counts | ss_hot, ss_cold | four corners, 2 seeds | extracted tile |
-| Unresolved slices at the counter | 0 | 0 | | four corners, 2 seeds | extracted tile |
-| Model agreement, mean counts at the eight levels | at most 2 counts | 0.0 to 1.0 counts | tt | four corners, 2 seeds | model and extracted tile |
-| Fundamental of an AC-coupled tone at 2 sigma, code 8 | 18 to 36 counts | 27.3 and 30.2 counts | | tt, 2 seeds | extracted tile |
-| Residual about the fitted sine | at most 6 counts | 1.63 and 2.68 counts | | tt, 2 seeds | extracted tile |
-| Analog power at 200 MS/s | at most 20 mW | 3.00 mW | | tt, 2 seeds | extracted tile |
-| SFDR, tone at 2 sigma, trimmed, median of 20 sets | at least 18 dB (stretch 24 dB) | 23.9 to 24.8 dB | ss_hot | four corners, 2 seeds | model |
-| Third harmonic at code zero less trimmed, median of 20 sets | at least 6 dB | 7.1 to 9.5 dB | ff_cold | four corners, 2 seeds | model |
-| Clock to latch output at 5 mV overdrive | at most 2.0 ns | 1.18 ns | ss_hot | ss_hot | extracted tile |
-| Clock to output, every slice toggling | at most 2.0 ns | 0.46 to 1.18 ns | ss_hot | four corners | extracted tile |
-| Kickback on a reference tap at the sampling instant | at most 2 mV (stretch 1 mV) | 0.11 to 0.29 mV | ff_cold | four corners | extracted tile |
-| Common noise, 1 kHz to 1 GHz | at most 200 uV rms | 41.1 to 48.1 uV rms | ss_hot | four corners | extracted tile, estimate from .noise |
+| Slice threshold sigma | 25 to 60 mV | 32.4 to 43.6 mV | ss_cold | four corners, 64 seeds each | schematic slice, extracted bias |
+| Mean count monotonic, eight DC levels over +-120 mV | smallest rise at least 0 | 1.0 to 2.0 counts | ss_hot, ss_cold | four corners, 2 seeds | all extracted |
+| Unresolved slices at the counter | 0 | 0 | | four corners, 2 seeds | all extracted |
+| Model agreement, mean counts at the eight levels | at most 2 counts | 0.0 to 1.5 counts | tt | four corners, 2 seeds | model and all extracted |
+| Fundamental of an AC-coupled tone at 2 sigma, code 8 | 18 to 36 counts | 26.0 and 29.1 counts | | tt, 2 seeds | all extracted |
+| Residual about the fitted sine | at most 6 counts | 1.45 and 2.75 counts | | tt, 2 seeds | all extracted |
+| Analog power at 200 MS/s | at most 20 mW | 2.99 mW | | tt, 2 seeds | all extracted |
+| SFDR, tone at 2 sigma, trimmed, median of 20 sets | at least 18 dB (stretch 24 dB) | 23.9 to 24.8 dB | ss_hot | four corners, 2 seeds | model, from all extracted and one schematic slice |
+| Third harmonic at code zero less trimmed, median of 20 sets | at least 6 dB | 7.19 to 9.45 dB | ff_cold | four corners, 2 seeds | model, as SFDR |
+| Clock to latch output at 5 mV overdrive | at most 2.0 ns | 1.18 ns | ss_hot | ss_hot | extracted tile, ladder, bias and clock |
+| Clock to output, every slice toggling | at most 2.0 ns | 0.46 to 1.18 ns | ss_hot | four corners | extracted tile, ladder, bias and clock |
+| Kickback on a reference tap at the sampling instant | at most 2 mV (stretch 1 mV) | 0.11 to 0.29 mV | ff_cold | four corners | extracted tile, ladder, bias and clock |
+| Common noise, 1 kHz to 1 GHz | at most 200 uV rms | 41.1 to 48.1 uV rms | ss_hot | four corners | all extracted, estimate from .noise |
 | Counter bench failures | 0 | 0 | | one run | RTL around the model |
 | Counter outputs unknown after reset | 0 | 0 | | one run | RTL around the model |
 | Counter setup slack at 200 MHz, 5 % derate | at least 0 ns | 0.125 ns | slow Liberty corner | one run | routed counter |
 | Counter hold slack, 5 % derate | at least 0 ns | 0.110 ns | fast Liberty corner | one run | routed counter |
 | Counter routing and antenna violations | 0 | 0 | | one run | routed counter |
-| Preamplifier bandwidth | at least 300 MHz | 369 to 496 MHz | ss_cold | four corners, 8 seeds | schematic slice |
-| Preamplifier gain | 1.5 to 3 | 1.75 to 2.73 | ff_cold, ss_cold | four corners, 8 seeds | schematic slice |
-| Pair current over 0.75 V +- 60 mV of common mode | at most 10 % | 5.7 % | ss_cold | four corners, 8 seeds | schematic slice |
-| Pair gain over the same common mode | at most 10 % | 5.2 % | ss_cold | four corners, 8 seeds | schematic slice |
-| Reference-to-input gain ratio over the same common mode | at most 5 % | 3.7 % | ss_cold | four corners, 8 seeds | schematic slice |
-| Tail-bias loop phase margin | at least 60 deg | 87.8 to 88.2 deg | ss_cold | four corners | schematic |
-| Tail-bias loop gain | at least 26 dB | 39.6 to 44.9 dB | ff_cold | four corners | schematic |
-| Tail current settled after IBIAS ramps from zero | at most 2000 ns | 993 to 995 ns | ss_hot | four corners | schematic |
-| Tail current settled after the supply ramps from zero | at most 2000 ns | 876 to 938 ns | ss_hot | four corners | schematic |
-| Tail current after start-up against the operating point | at most 1 % | under 0.0001 % | | four corners | schematic |
-| Third harmonic at code zero less trimmed, 20 sets drawn at 42 mV, ladder split at each code | at least 6 dB | 7.83 to 7.87 dB | ff_cold | four corners | ladder schematic and model |
+| Preamplifier bandwidth | at least 300 MHz | 368 to 495 MHz | ss_cold | four corners, 8 seeds | schematic slice, extracted bias and ladder |
+| Preamplifier gain | 1.5 to 3 | 1.75 to 2.73 | ff_cold, ss_cold | four corners, 8 seeds | schematic slice, extracted bias and ladder |
+| Pair current over 0.75 V +- 60 mV of common mode | at most 10 % | 7.2 % | ss_cold | four corners, 8 seeds | schematic slice, extracted bias and ladder |
+| Pair gain over the same common mode | at most 10 % | 5.8 % | ss_cold | four corners, 8 seeds | schematic slice, extracted bias and ladder |
+| Reference-to-input gain ratio over the same common mode | at most 5 % | 3.7 % | ss_cold | four corners, 8 seeds | schematic slice, extracted bias and ladder |
+| Tail-bias loop phase margin | at least 60 deg | 87.8 to 88.2 deg | ss_cold | four corners | extracted bias and ladder, 64 schematic preamplifiers |
+| Tail-bias loop gain | at least 26 dB | 39.6 to 44.9 dB | ff_cold | four corners | extracted bias and ladder, 64 schematic preamplifiers |
+| Tail current settled after IBIAS ramps from zero | at most 2000 ns | 993 to 995 ns | ss_hot | four corners | extracted bias and ladder, 64 schematic preamplifiers |
+| Tail current settled after the supply ramps from zero | at most 2000 ns | 876 to 938 ns | ss_hot | four corners | extracted bias and ladder, 64 schematic preamplifiers |
+| Tail current after start-up against the operating point | at most 1 % | under 0.0001 % | | four corners | extracted bias and ladder, 64 schematic preamplifiers |
+| Third harmonic at code zero less trimmed, 20 sets drawn at 42 mV, ladder split at each code | at least 6 dB | 7.83 to 7.87 dB | ff_cold | four corners | extracted ladder and model |
 
-The drawn tile passes DRC with no error and LVS with a match. Setup margin of the decision lines at the counter's input register is 1.39 ns or more (ss_hot) in the whole-macro DC runs.
+Setup margin of the decision lines at the counter's input register is 1.02 ns or more (ss_hot) in the whole-macro DC runs.
+
+### Ladder split
+
+The split between VRP and VRN at every code, from the operating points of the extracted ladder that the model bench takes at each corner and seed (the model uses these values). Each entry is the split at seed 1, with its difference from k x 5 mV; seed 2 lies within 0.08 mV of seed 1 at every code and corner.
+
+| Code k | k x 5 mV | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| 0 | 0 | 0.00 (+0.00) | 0.00 (+0.00) | 0.00 (+0.00) | 0.00 (+0.00) |
+| 1 | 5 | 4.90 (-0.10) | 4.91 (-0.09) | 4.91 (-0.09) | 4.90 (-0.10) |
+| 2 | 10 | 9.85 (-0.15) | 9.86 (-0.14) | 9.86 (-0.14) | 9.85 (-0.15) |
+| 3 | 15 | 14.81 (-0.19) | 14.82 (-0.18) | 14.82 (-0.18) | 14.80 (-0.20) |
+| 4 | 20 | 19.82 (-0.18) | 19.83 (-0.17) | 19.83 (-0.17) | 19.80 (-0.20) |
+| 5 | 25 | 24.76 (-0.24) | 24.78 (-0.22) | 24.78 (-0.22) | 24.74 (-0.26) |
+| 6 | 30 | 29.69 (-0.31) | 29.70 (-0.30) | 29.71 (-0.29) | 29.67 (-0.33) |
+| 7 | 35 | 34.66 (-0.34) | 34.68 (-0.32) | 34.68 (-0.32) | 34.63 (-0.37) |
+| 8 | 40 | 39.65 (-0.35) | 39.67 (-0.33) | 39.68 (-0.32) | 39.62 (-0.38) |
+| 9 | 45 | 44.60 (-0.40) | 44.63 (-0.37) | 44.63 (-0.37) | 44.56 (-0.44) |
+| 10 | 50 | 49.54 (-0.46) | 49.58 (-0.42) | 49.58 (-0.42) | 49.51 (-0.49) |
+| 11 | 55 | 54.50 (-0.50) | 54.54 (-0.46) | 54.54 (-0.46) | 54.46 (-0.54) |
+| 12 | 60 | 59.43 (-0.57) | 59.47 (-0.53) | 59.48 (-0.52) | 59.39 (-0.61) |
+| 13 | 65 | 64.36 (-0.64) | 64.39 (-0.61) | 64.40 (-0.60) | 64.31 (-0.69) |
+| 14 | 70 | 69.31 (-0.69) | 69.35 (-0.65) | 69.35 (-0.65) | 69.25 (-0.75) |
+| 15 | 75 | 74.26 (-0.74) | 74.31 (-0.69) | 74.32 (-0.68) | 74.21 (-0.79) |
+
+The split falls short of k x 5 mV by 1 % at every code. That is the bench's 10 ohm source resistance on each reference pin: the ladder draws about 37 uA, so 0.37 mV drops on each side and the ladder's ends see 74.26 mV at tt instead of 75. Against k/15 of the voltage across the ladder's ends the split at every code, corner and seed lies within 0.06 mV. Over the corners and seeds a code's split moves by at most 0.13 mV.
+
+### Count's gain
+
+The count's gain at zero input, at the code that the trim sets, over the 20 threshold sets that the model bench draws at each corner and seed: the least-squares slope of the mean count (16 cycles a level) on nine DC levels evenly from -sigma/2 to +sigma/2, with the measured sigma, the split at each code, the slice noise and the common noise of that run. The spread is the standard deviation over the 20 sets, relative to their mean.
+
+| Corner, seed | Sigma at code zero | Median gain | Least and greatest | Spread over the sets |
+|---|---|---|---|---|
+| tt, 1 | 31.2 mV | 0.49 counts/mV | 0.23 to 0.79 | 29 % |
+| tt, 2 | 35.1 mV | 0.45 counts/mV | 0.20 to 0.82 | 30 % |
+| ss_hot, 1 | 29.9 mV | 0.50 counts/mV | 0.25 to 0.99 | 32 % |
+| ss_hot, 2 | 33.8 mV | 0.45 counts/mV | 0.22 to 0.81 | 29 % |
+| ss_cold, 1 | 27.1 mV | 0.55 counts/mV | 0.26 to 0.98 | 27 % |
+| ss_cold, 2 | 31.8 mV | 0.47 counts/mV | 0.23 to 0.81 | 29 % |
+| ff_cold, 1 | 42.6 mV | 0.37 counts/mV | 0.18 to 0.65 | 30 % |
+| ff_cold, 2 | 43.0 mV | 0.36 counts/mV | 0.17 to 0.68 | 31 % |
+
+With the split at sigma the summed threshold density at zero is about 64 x 0.24 / sigma, 0.49 counts/mV at sigma = 31 mV, which the medians follow. The sets spread by about 30 % because the window of +-sigma/2 holds only about 15 of the 64 thresholds, so where they fall in one die sets its gain there.
 
 ## Drawn blocks
 
-Every block of the periphery is drawn in Magic Tcl from the kit's generators and signed off alone, each with zero DRC errors and an LVS match, in the clean-clone `.ci/run` of 454cc65 on 2026-12-24. Its row is simulated on its extracted netlist with the rest of the macro as schematic (the clock's row with the tile extracted too). The macro's own rows above still simulate the ladder, input network, bias and clock as schematic.
+Every block of the macro is drawn in Magic Tcl from the kit's generators and signed off alone, each with zero DRC errors and an LVS match, in the clean-clone `.ci/run` of 8e0b577 on 2026-12-24. In its own configuration a block's row is simulated on its extracted netlist with the blocks around it schematic (the clock's row with the tile extracted too). In the macro's rows above all five are extracted.
 
 | Block | Size | MIM | LVS | Row on the extracted block | Result |
 |---|---|---|---|---|---|
-| nik_tile | 41.6 by 147.5 um | 737 um2 | 138 devices | tile_kickback, at most 2 mV | met at all four corners |
+| nik_tile | 41.6 by 147.5 um | 737 um2 | 138 devices | tile_kickback, at most 2 mV | 0.11 to 0.29 mV (ff_cold) |
 | nik_input | 607.2 by 262.4 um | 131,400 um2 | 148 devices | input_noise, at most 200 uV rms | 42.2 to 49.4 uV (ss_hot) |
 | nik_ladder | 208.1 by 85.4 um | 5,400 um2 | 172 devices | ladder_noise, at most 200 uV rms | 42.2 to 49.4 uV (ss_hot) |
 | nik_bias | 74.6 by 29.3 um | 625 um2 | 49 devices | bias_margin, at least 60 deg | 87.8 (ss_cold) to 88.2 deg |
@@ -105,21 +147,21 @@ The input's high-pass corner, from an AC run of the extracted input network with
 |---|---|---|---|---|
 | High-pass corner | 16.2 MHz | 14.1 MHz | 14.2 MHz | 18.8 MHz |
 
-The ladder's split at every code against k x 5 mV, and the count's gain at zero input with its spread over the 20 drawn sets, are not in this datasheet yet.
+The ladder's split at every code and the count's gain are under Performance.
 
 ## Typical curves
 
 ![Mean count against DC level](nik_count_levels.png)
 
-Mean count of the macro against the DC level on TP and TN at split code 8, tt, seeds 1 and 2: transistors (extracted tile) from the macro deck of macro_dc, and the model placed at the thresholds that the threshold deck found at code 8 in the same run. The largest difference is 0.20 counts at seed 1 and 1.00 counts at seed 2.
+Mean count of the macro against the DC level on TP and TN at split code 8, tt, seeds 1 and 2, from the clean-clone CI run of 8e0b577: transistors (every drawn block extracted) from the macro deck of macro_dc, and the model placed at the thresholds that the threshold deck found at code 8 in the same run. The largest difference is 1.00 counts at seed 1 and 1.50 counts at seed 2, each from slices whose threshold lies within 0.5 mV of a level.
 
 ![Spectrum of the coherent tone at code zero and trimmed](nik_spectrum.png)
 
-Spectrum of the model's count for a coherent tone at twice the drawn sigma (bin 205 of 1,024), drawn set 0 at tt, seed 1 of the model bench. The trim chose code 6. The third harmonic falls from 4.58 counts at code zero to 2.21 counts at code 6. Over the 20 sets of that run the median SFDR is 24.47 dB and the median third-harmonic reduction 8.00 dB.
+Spectrum of the model's count for a coherent tone at twice the drawn sigma (bin 205 of 1,024), drawn set 0 at tt, seed 1 of the model bench in the clean-clone CI run of 8e0b577. The trim chose code 6. The third harmonic falls from 4.58 counts at code zero to 2.19 counts at code 6. Over the 20 sets of that run the median SFDR is 24.62 dB and the median third-harmonic reduction 8.23 dB.
 
 ![Slice thresholds at code zero and at code 8](nik_thresholds.png)
 
-The 64 slice thresholds of the extracted tiles at tt, seed 1, sorted within each group: at code zero from the model bench's 6 mV search (sigma 31.5 mV), and at code 8 from macro_dc's 1 mV search, where the groups move apart by 92.7 mV, twice the 39.6 mV split. Both searches run at reltol=1e-3 with trtol=1 and each SR latch held low in the operating point; at ff_cold such a search lay within 0.8 mV rms of one at reltol=1e-5.
+The 64 slice thresholds of the extracted tiles at tt, seed 1, in the clean-clone CI run of 8e0b577, sorted within each group: at code zero from the model bench's 6 mV search (sigma 31.2 mV), and at code 8 from macro_dc's 1 mV search, where the group means lie 92.8 mV apart against 13.2 mV at code zero: they moved apart by 79.5 mV, twice the 39.6 mV split to within 0.3 mV. Both searches run at reltol=1e-3 with trtol=1 and each SR latch held low in the operating point; at ff_cold such a search lay within 0.8 mV rms of one at reltol=1e-5.
 
 ![Drawn four-slice tile](nik_tile.png)
 
