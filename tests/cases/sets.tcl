@@ -48,19 +48,23 @@ record sets_ladder_missing $status "a netlist without the ladder gave $result"
 # take the third harmonic of a noise-free tone from known thresholds
 # Each count is the number of slices whose shifted threshold lies below the sample. The tone
 # is coherent, so the counter's latency only rotates the record and leaves the spectrum alone.
+proc ideal_count {thetas split input} {
+    set count 0
+    set slice 0
+    foreach theta $thetas {
+        set sign [expr {$slice % 2 == 0 ? 1 : -1}]
+        if {$input - $theta - $sign * $split > 0} { incr count }
+        incr slice
+    }
+    return $count
+}
+
 proc ideal_third {thetas split amplitude} {
     set counts {}
     for {set sample 0} {$sample < $nik::sets::points} {incr sample} {
         set input [expr {$amplitude * sin(2.0 * 3.14159265358979 * $nik::sets::tone_bin * $sample
             / $nik::sets::points)}]
-        set count 0
-        set slice 0
-        foreach theta $thetas {
-            set sign [expr {$slice % 2 == 0 ? 1 : -1}]
-            if {$input - $theta - $sign * $split > 0} { incr count }
-            incr slice
-        }
-        lappend counts $count
+        lappend counts [ideal_count $thetas $split $input]
     }
     return [nik::spectrum::harmonic_level $counts $nik::sets::tone_bin 3]
 }
@@ -91,17 +95,7 @@ if {$status} {
 
     # the count's gain at the trimmed code: the slope through the ideal counts of the same levels
     set levels [nik::sets::gain_levels 42e-3]
-    set counts {}
-    foreach level $levels {
-        set count 0
-        set slice 0
-        foreach theta $thetas {
-            set sign [expr {$slice % 2 == 0 ? 1 : -1}]
-            if {$level - $theta - $sign * [lindex $ideal $code] > 0} { incr count }
-            incr slice
-        }
-        lappend counts $count
-    }
+    set counts [lmap level $levels { ideal_count $thetas [lindex $ideal $code] $level }]
     set expected [nik::sets::count_gain $levels $counts]
     record sets_gain_known [expr {abs([dict get $result gain] - $expected) < 1e-6 * $expected}] \
         "gain [dict get $result gain] counts/V at code $code, expected $expected"
