@@ -8,7 +8,7 @@ run that now covers it. A second reading of the plan added the cases C1 to C3, a
 whole macro and of the revised plan added L1 to L7 and M1 to M5, and a review of the
 signed-off macro added S1 to S5 and N1 to N5. A review of the assembled macro and of the
 plan for the 128-slice version added P1 to P10, whose fixes the 128-slice version now
-carries.
+carries, and a reading of the datasheet added D1.
 
 .. list-table::
    :header-rows: 1
@@ -478,3 +478,10 @@ carries.
        between updates and that OUT_TOGGLE flips at each one. Rows
        ``bias128_phase_margin`` and ``bias128_start_*`` load the bias's line
        with 128 preamplifiers.
+   * - D1
+     - The datasheet called the second count after power-up valid, while
+       the tail bias and reference lines still settle, and left the trim's
+       levels undefined; 50 ohm sources halve them.
+     - serious
+     - Datasheet, sections "Ports" and "Trim".
+     - None; text only.

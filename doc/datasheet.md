@@ -33,13 +33,13 @@ Half of the slices (group A) see a reference of +delta and half (group B) see -d
 | VDD, VSS | supply | analog supply and ground |
 | VDDD | supply | counter supply |
 
-The count of the sample taken at a rising edge of CLK appears on COUNT after the second rising edge of CLKD that follows it. The first three counts after RST_N is released are not valid, nor is the first count after power-up, because the SR latches start in an arbitrary state. After a change of SPLIT, counts are not valid for 3 us while the reference lines settle.
+The count of the sample taken at a rising edge of CLK appears on COUNT after the second rising edge of CLKD that follows it. The first three counts after RST_N is released are not valid, nor are the counts after power-up until the tail bias and the reference lines have settled. After a change of SPLIT, counts are not valid for 3 us while the reference lines settle.
 
 The counter's flow constrains COUNT against CLKD at the processor's side with a maximum output delay of 1.5 ns (its setup and wiring) and a minimum of -0.1 ns (COUNT holds for 0.1 ns after CLKD rises).
 
 ## Trim
 
-The split code is set once for each die by the tester's procedure `nik::trim::run` in `trim/nik_trim.tcl`. You pass it three commands: one that drives a list of DC levels on TP and TN and returns the mean count at each, one that sets SPLIT, and one that waits. At code zero it steps the level from -250 to +250 mV in 2 mV steps, finds the levels where the mean count crosses 16, 50 and 84 % of 64, estimates sigma as half the distance between the 16 and 84 % levels and sets the code nearest to sigma over 5 mV. It waits 3 us after each code change, which covers the reference's settling after the full step from code 0 to 15 (rows ladder_settle and ladder128_settle). The 50 % level is the die's offset, which the trim reports and does not correct. It stops with an error when the count never reaches 84 % or never falls below 16 % within the range.
+The split code is set once for each die by the tester's procedure `nik::trim::run` in `trim/nik_trim.tcl`. You pass it three commands: one that drives a list of DC levels on TP and TN and returns the mean count at each, one that sets SPLIT, and one that waits. Each level is V(TP) - V(TN) at the pins, centred on (VREFH + VREFL)/2. The termination loads each pin with 50 ohm to the ladder midpoint, so a tester that drives the pins through R ohm a side must sense at the pins or scale its levels by 1 + R/50. At code zero it steps the level from -250 to +250 mV in 2 mV steps, finds the levels where the mean count crosses 16, 50 and 84 % of 64, estimates sigma as half the distance between the 16 and 84 % levels and sets the code nearest to sigma over 5 mV. It waits 3 us after each code change, which covers the reference's settling after the full step from code 0 to 15 (rows ladder_settle and ladder128_settle). The 50 % level is the die's offset, which the trim reports and does not correct. It stops with an error when the count never reaches 84 % or never falls below 16 % within the range.
 
 ```
 source trim/nik_trim.tcl
