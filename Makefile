@@ -71,6 +71,7 @@ clean:
 # Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so the pSD of each
 # resistor cell is copied onto the layers that it lacks.
 DRAWN := nik_tile nik_input nik_bias nik_ladder nik_clock nik_core
+.PHONY: $(addprefix block-,$(DRAWN))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 STDCELL_CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 
@@ -97,20 +98,26 @@ export RESISTOR_LAYERS
 # the whole macro: the drawn blocks, the counter strip, then the macro's GDS and LEF
 layout: blocks macro-layout
 
-blocks:
+# Each block is drawn in a Magic run of its own, which writes only build/layout/BLOCK and
+# BLOCK.gds, so `make -j` draws the blocks side by side and the core, which reads their GDS,
+# after them. DRAWN=nik_bias draws that block alone.
+blocks: $(addprefix block-,$(DRAWN))
+
+block-nik_core: $(addprefix block-,$(filter-out nik_core,$(DRAWN)))
+
+$(addprefix block-,$(DRAWN)): block-%:
 	mkdir -p build/layout
-	for block in $(DRAWN); do \
-	  rm -f build/layout/$$block.gds; \
-	  $(MAGIC) layout/$$block.tcl || exit 1; \
-	  $(PYTHON_EXE) -c "$$RESISTOR_LAYERS" build/layout/$$block.gds || exit 1; \
-	done
+	rm -f build/layout/$*.gds
+	$(MAGIC) layout/$*.tcl
+	$(PYTHON_EXE) -c "$$RESISTOR_LAYERS" build/layout/$*.gds
 
 # counter strip from its flow, with its netlist of kit cells for the macro's LVS
+# The flow's own make runs without this make's job flags, which its rules do not take.
 COUNTER_SOURCES := rtl/nik_counter.sv $(wildcard flow/counter/*) flow/counter_flow.tcl flow/block_flow.tcl layout/nik_floorplan.tcl \
   scripts/nik_netlist.tcl
 build/layout/nik_counter.gds: $(COUNTER_SOURCES)
 	mkdir -p build/layout
-	tclsh flow/counter_flow.tcl --out build/layout
+	MAKEFLAGS= tclsh flow/counter_flow.tcl --out build/layout
 	tclsh scripts/nik_netlist.tcl --verilog build/layout/nik_counter.v --cells $(STDCELL_CDL) \
 	  --out build/layout/nik_counter.spice
 

@@ -163,6 +163,9 @@ xp125 vcm vcm vrp vrn out125p out125n ntail vddp 0 nik_preamp
 xp126 vcm vcm vrp vrn out126p out126n ntail vddp 0 nik_preamp
 xp127 vcm vcm vrp vrn out127p out127n ntail vddp 0 nik_preamp
 
+* KLU solves the same equations as the default sparse solver in less time here:
+* at tt the run took 136 against 152 CPU seconds, with the same printed figures.
+.option klu
 .control
 save i(vmeas_pre) v(ntail)
 

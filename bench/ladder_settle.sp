@@ -87,6 +87,9 @@ rvrp_second vrp_tiles vrp_second {r_second}
 rvrn_second vrn_tiles vrn_second {r_second}
 xrow1 vrp_second vrn_second 0 row_references
 
+* KLU solves the same equations as the default sparse solver in less time here:
+* at tt the two runs took 178 against 223 CPU seconds, and settle_ns moved by 0.02 ns.
+.option klu
 .control
 save v(vrp_tiles) v(vrn_tiles)
 if tile_count ne 16

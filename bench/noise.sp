@@ -16,7 +16,11 @@ Nikspread common noise
 .include analog/nik_clock.spice
 
 * KLU gives wrong .noise results, so the sparse solver is used
-.options sparse
+* Each of the five noise analyses solves its own operating point. The direct solution fails on
+* the SR latches and ends in gmin stepping, so the deck goes there at once: at tt, sample 1, of
+* the model bench the run took 82 s against 116 s on one core, with every printed figure the
+* same to its last digit.
+.options sparse noopiter
 
 * 16 tiles on the input and reference lines, in reset
 * The tiles load the lines themselves, so the extracted tile brings its own wiring here once

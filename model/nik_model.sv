@@ -43,20 +43,19 @@ module nik_model #(
     noise_seed   = 1;
   end
 
-  task automatic draw_normal(output real value);
-    value = $dist_normal(noise_seed, 0, 1_000_000) / 1.0e6;
-  endtask
-
   // decide every slice on the rising clock
   // d[i] = vin - theta_i - s_i g_i delta(k) + n_i + n_c > 0
+  // Each noise term is a unit normal draw in millionths. The draws are written in line, not
+  // through an automatic task, whose frame Icarus builds at every call: that took a quarter of
+  // a 128-slice tone run's time, and the counts are the same to the bit.
   real n_c;
   real n_i;
   real margin [SLICES];
   always @(posedge clk) begin
-    draw_normal(n_c);
+    n_c = $dist_normal(noise_seed, 0, 1_000_000) / 1.0e6;
     n_c = common_noise * n_c;
     for (int i = 0; i < SLICES; i++) begin
-      draw_normal(n_i);
+      n_i = $dist_normal(noise_seed, 0, 1_000_000) / 1.0e6;
       n_i = slice_noise * n_i;
       margin[i] = vin - theta[i] - sign[i] * gain[i] * delta[split] + n_i + n_c;
     end
