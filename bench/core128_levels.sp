@@ -93,7 +93,10 @@ save vmeas_vdd#branch
 
 * run to the count of the last sample
 * 4 preamble cycles, 12 level cycles and 3 of latency after the first sample at 5 ns
-tran 100p 100n
+* The largest step is 500 ps, not the 100 ps that the print step would set: between the clock
+* edges the circuit moves slowly, and near them the truncation error sets the step. In
+* core_levels at tt this took 6 % off the run and left every count the same.
+tran 100p 100n 0 500p
 rusage time
 
 * average the analog supply's current over the counted cycles, 25 to 85 ns

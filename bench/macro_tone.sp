@@ -62,7 +62,10 @@ end
 
 * run to the count of the last sample
 * 2 preamble cycles, 16 settling, 64 counted and 2 of latency after the first sample at 5 ns
-tran 100p 425n
+* The largest step is 500 ps, not the 100 ps that the print step would set: between the clock
+* edges the circuit moves slowly, and near them the truncation error sets the step. In
+* core_levels at tt this took 6 % off the run and left every count the same.
+tran 100p 425n 0 500p
 rusage time
 
 * average analog power over the counted samples

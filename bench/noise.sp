@@ -16,10 +16,10 @@ Nikspread common noise
 .include analog/nik_clock.spice
 
 * KLU gives wrong .noise results, so the sparse solver is used
-* Each of the five noise analyses solves its own operating point. The direct solution fails on
-* the SR latches and ends in gmin stepping, so the deck goes there at once: at tt, sample 1, of
-* the model bench the run took 82 s against 116 s on one core, with every printed figure the
-* same to its last digit.
+* Each of the five noise analyses solves its own operating point. The direct solution gives up
+* after its 100 iterations and ends in gmin stepping, so the deck goes there at once: at tt,
+* sample 1, of the model bench the run took 82 s against 116 s on one core (330 against 430
+* iterations an analysis), with every printed figure the same to its last digit.
 .options sparse noopiter
 
 * 16 tiles on the input and reference lines, in reset
