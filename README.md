@@ -228,7 +228,7 @@ Each bench's core-minutes below are its runs' spans, from the run's command file
 
 Against the clean-clone run of 0aa7b9c (49.5 minutes, 354 core-minutes by the same count), the 128-slice version added 11.1 minutes and 81 core-minutes: core128_levels 62, its model figures about 21 (the model bench went from 47 to 68) and the clock, bias, ladder and decimator benches about 12, while the other benches took a few minutes less than before. The decimator bench's test cases, which simulate eight broken variants, took the tests from 3.5 to 9.8 minutes beside the rows. The rows' 55.9 minutes are within their budget of 65, and the whole run within its 75.
 
-The clean-clone run of d7ae79a, on a machine each of whose cores takes about twice as long a run (core128_levels at tt 904 and 914 s of analysis against 434 to 466 s above), ran for 132.2 minutes and ended with status 1: over the 120-minute limit, and with tile_kick in the tile's configuration and tile_delay in the clock's over their time-outs beside the first round. Every row and fault of the macro configuration passed. The note "CI time on a slower machine" gives the cause and the changes that followed, each timed at tt on that machine: the tests start after `make rtl` at the lowest priority, `make -j` draws the blocks beside the counter's flow, the decimator's rows come first, the model draws its noise in line, the common-noise deck goes straight to gmin stepping, tile_kick, tile_delay, bias_start128 and ladder_settle use KLU, the four whole-core decks take a largest time step of 500 ps, and every configuration doubles its time-outs (`patience = 2`). None of them changes a row, corner, seed, level or cycle count.
+The clean-clone run of d7ae79a, on a machine each of whose cores takes about twice as long a run (core128_levels at tt 904 and 914 s of analysis against 434 to 466 s above), ran for 132.2 minutes and ended with status 1: over the 120-minute limit, and with tile_kick in the tile's configuration and tile_delay in the clock's over their time-outs beside the first round. Every row and fault of the macro configuration passed. The note "CI time on a slower machine" gives the cause and the changes that followed, each timed at tt on that machine: the tests start after `make rtl` at the lowest priority, `make -j` draws the blocks beside the counter's flow, the decimator's rows come first, the model draws its noise in line, the common-noise deck goes straight to gmin stepping, tile_kick, tile_delay, bias_start128 and ladder_settle use KLU, the four whole-core decks take a largest time step of 500 ps, and every configuration doubles its time-outs (`patience = 2`). None of them changes a row, corner, seed, level or cycle count. The clean-clone run of e4f2714, with all of them, passed every configuration as before (tests 502 passed, 0 failed; nikspread SIGNOFF PASS with 49 of 49 rows and 4 of 4 faults) in 128.2 minutes, still over the limit: its rows took 116.2 minutes against 120.3. Since then the rows start once the five blocks that they extract are drawn, which that run has not measured; the miss stands in `signoff/pending` as `ci_run_time`.
 
 ## Open items
 

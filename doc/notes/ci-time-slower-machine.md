@@ -24,3 +24,9 @@ Tried and left out:
 - `itl4=30` in core_levels at tt: the same 11,788 and 11,842 iterations and 827 and 844 rejected time points, so the rejections come from the truncation error, not from Newton's limit.
 - In the threshold deck, a maximum step of 200 ps (151 time points against 167, 23.3 against 25.5 s) and a coarser dynamic gmin stepping (189 against 214 iterations): too little to move the searches' time.
 - Searching the thresholds from a narrower first range, replayed on the 64 thresholds that each search of d7ae79a found: at 1 mV, ranges of 192 and 128 mV saved at most 2 of the 28 or 29 steps and cost up to 5 more in others; at 6 mV, 192 mV saved 2 to 4 of 19 to 21 steps, but puts every threshold on another grid, which moves sigma and every model figure. With one level a tile and four slices a tile, each slice needs steps of its own once the four intervals part.
+
+## The run after the fix
+The clean-clone CI run of e4f2714, with every change above, passed the tests (502 passed, 0 failed, at the lowest priority beside the sign-off) and every configuration as before, but ran for 128.2 minutes: the build 5.3, the macro configuration's rows 116.2 (against 120.3) and its faults 6.7. It kept within 2 minutes of the run of d7ae79a until its last rows, so the changes took about 4 minutes off, and the run stays over the 120-minute limit on this machine. The row `ci_run_time` in `signoff/pending` holds the miss.
+
+Since that run, `.ci/run` starts the macro configuration's rows once the five blocks that it extracts are drawn, and builds the core, the counter strip and the macro's GDS and LEF beside its first round, with the other configurations after them; in the run of e4f2714 the whole build took 5.3 minutes before any row started. Its control flow was run with stand-in make and signoff commands (all passing, a failing `make mim-area`, failing blocks), and its two make commands with `make -n`; it has had no whole CI run.
+
