@@ -7,7 +7,7 @@ VVP    := build/rtl/nik_counter.vvp build/rtl/nikspread128_digital.vvp
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl test macro macro128 model counter-flow decimator-flow plots signoff clean layout blocks macro-layout mim-area tile-png block-png slice-loads core-loads crossings
+.PHONY: all rtl test macro macro128 model counter-flow decimator-flow plots signoff clean layout blocks leaf-blocks macro-layout mim-area tile-png block-png slice-loads core-loads crossings
 
 all: rtl
 
@@ -101,9 +101,12 @@ layout: blocks macro-layout
 # Each block is drawn in a Magic run of its own, which writes only build/layout/BLOCK and
 # BLOCK.gds, so `make -j` draws the blocks side by side and the core, which reads their GDS,
 # after them. DRAWN=nik_bias draws that block alone.
+# leaf-blocks draws every block but the core, which is all that the macro configuration extracts.
 blocks: $(addprefix block-,$(DRAWN))
 
-block-nik_core: $(addprefix block-,$(filter-out nik_core,$(DRAWN)))
+leaf-blocks: $(addprefix block-,$(filter-out nik_core,$(DRAWN)))
+
+block-nik_core: leaf-blocks
 
 $(addprefix block-,$(DRAWN)): block-%:
 	mkdir -p build/layout
