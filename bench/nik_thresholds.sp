@@ -187,11 +187,12 @@ rclk clk_src clk 50
 * trtol=1 keeps the time step fine enough to resolve the comparators' regeneration. At ff_cold
 * the default of 7 moved the thresholds 9.4 mV rms (up to 44 mV) from a search at reltol=1e-5,
 * 3 gave 3.4 mV and 1 gives 0.8 mV, as close as reltol=1e-4. It costs about a third more time.
-* The direct solution of every operating point fails on the bistable latches and ends in gmin
-* stepping, so the deck goes there at once, which saves about 1.8 s of each search step.
-* The command holds each SR latch low in the transient's operating point through a conductance
-* that it switches off before the clock edge (see nik::bench::latch_states), and KLU solves
-* that operating point.
-.option reltol=1e-3 trtol=1 noopiter klu
+* The direct solution of an operating point from nothing fails on the bistable latches, so the
+* command's first operating point goes to gmin stepping at once; the search's steps start from
+* that point's node voltages as nodesets, from which the direct solution converges (see
+* nik::bench::thresholds). The command holds each SR latch low in the transient's operating
+* point through a conductance that it switches off before the clock edge (see
+* nik::bench::latch_states), and KLU solves that operating point.
+.option reltol=1e-3 trtol=1 klu
 
 .end

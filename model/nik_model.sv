@@ -46,11 +46,16 @@ module nik_model #(
   // decide every slice on the rising clock
   // d[i] = vin - theta_i - s_i g_i delta(k) + n_i + n_c > 0
   // Each noise term is a unit normal draw in millionths. The draws are written in line, not
-  // through an automatic task, whose frame Icarus builds at every call: that took a quarter of
-  // a 128-slice tone run's time, and the counts are the same to the bit.
+  // through an automatic task, whose frame Icarus builds at every call (a quarter of a
+  // 128-slice tone run's time there); the counts are the same to the bit.
+  // The decisions leave as one vector in one delayed assignment. Verilator, which runs the
+  // model in the benches, counted 0 or 1 in every cycle of a tone that Icarus counted 7 to 64
+  // with a delayed assignment to each d[i] inside the loop; as one vector both give the same
+  // counts to the bit.
   real n_c;
   real n_i;
   real margin [SLICES];
+  logic [SLICES-1:0] decided;
   always @(posedge clk) begin
     n_c = $dist_normal(noise_seed, 0, 1_000_000) / 1.0e6;
     n_c = common_noise * n_c;
@@ -59,7 +64,8 @@ module nik_model #(
       n_i = slice_noise * n_i;
       margin[i] = vin - theta[i] - sign[i] * gain[i] * delta[split] + n_i + n_c;
     end
-    for (int i = 0; i < SLICES; i++) d[i] <= #(decision_delay_ns) (margin[i] > 0.0);
+    for (int i = 0; i < SLICES; i++) decided[i] = margin[i] > 0.0;
+    d <= #(decision_delay_ns) decided;
   end
 
   // counter clock, delayed after the falling clock

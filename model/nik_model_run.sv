@@ -114,7 +114,7 @@ module nik_model_run #(
         for (int i = 0; i < SLICES; i++) ones[i] = 0;
         for (cycle = 0; cycle < counted + 2; cycle++) begin
           @(posedge clk);
-          if (cycle >= 2) total += count;
+          if (cycle >= 2) total += int'(count);
           #1.5;
           if (cycle < counted) for (int i = 0; i < SLICES; i++) ones[i] += d[i];
         end

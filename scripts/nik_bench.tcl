@@ -174,21 +174,58 @@ proc nik::bench::latch_states {netlist tiles supply} {
 
 # search the 64 thresholds on the threshold deck
 # Returns the thresholds and the split that the ladder gave at the operating point.
+# A first session finds the operating point with every tile at the common mode, from gmin
+# stepping, and reads every node. The search's session takes those voltages as nodesets, so the
+# operating point at the start of each step's transient converges from them in a few direct
+# iterations instead of gmin stepping from nothing: at tt, seed 1, code 8, a step took 17.5 to
+# 19.5 s against 25 to 28 s, with the same decisions (note "CI time on a slower machine").
 proc nik::bench::thresholds {environment code resolution tag} {
     set directory [dict get $environment dir]
     set bits {}
     for {set bit 0} {$bit < 4} {incr bit} { lappend bits "split_b$bit=[expr {($code >> $bit) & 1}]" }
     set lines [concat [list ".param [join $bits { }]"] \
         [latch_states [dict get $environment netlist] 16 [dict get $environment vdd]]]
-    set deck [wrap_deck bench/nik_thresholds.sp [file join $directory $tag.sp] $environment $lines]
-    set log [open [file join $directory $tag.log] w]
-    set session [open_session $deck $log -save {vrp vrn vcm}]
 
+    # the operating point, and every node of it
+    # The direct solution fails on the bistable latches, so this one goes to gmin stepping at once.
+    set deck [wrap_deck bench/nik_thresholds.sp [file join $directory ${tag}_op.sp] $environment \
+        [concat $lines [list ".option noopiter"]]]
+    set log [open [file join $directory ${tag}_op.log] w]
+    set session [open_session $deck $log -all 1]
     set status [catch {
         nik::thresholds::command $session op
         set values [nik::thresholds::point_values $session {vrp vrn vcm}]
-        set delta [expr {[dict get $values vrp] - [dict get $values vrn]}]
-        set common [dict get $values vcm]
+        set nodes [nik::thresholds::node_voltages $session]
+    } message options]
+    nik::thresholds::close_session $session
+    close $log
+    if {$status} { return -options $options $message }
+    set delta [expr {[dict get $values vrp] - [dict get $values vrn]}]
+    set common [dict get $values vcm]
+
+    # nodesets for every node that no voltage source to ground sets
+    # KLU takes a nodeset only on a node with an element on its diagonal, which a node set
+    # by a source alone lacks (the latch hold's control line).
+    set sourced {}
+    foreach line [concat $lines [split [read_text bench/nik_thresholds.sp] \n]] {
+        if {[regexp -nocase {^\s*v\S*\s+(\S+)\s+0\s} $line -> node]} { lappend sourced [string tolower $node] }
+    }
+    set nodeset_lines {}
+    dict for {node value} $nodes {
+        if {[string tolower $node] ni $sourced} { lappend nodeset_lines ".nodeset v($node)=$value" }
+    }
+    set nodeset_file [file join $directory ${tag}_nodesets.spice]
+    set channel [open $nodeset_file w]
+    puts $channel "* operating point of the threshold deck at code $code, every tile at the common mode"
+    puts $channel [join $nodeset_lines \n]
+    close $channel
+
+    # the search
+    set deck [wrap_deck bench/nik_thresholds.sp [file join $directory $tag.sp] $environment \
+        [concat $lines [list ".include [file normalize $nodeset_file]"]]]
+    set log [open [file join $directory $tag.log] w]
+    set session [open_session $deck $log]
+    set status [catch {
         set started [clock seconds]
         set result [nik::thresholds::search \
             [list nik::thresholds::measure $session $common] -resolution $resolution \
@@ -201,6 +238,15 @@ proc nik::bench::thresholds {environment code resolution tag} {
     close $log
     if {$status} { return -options $options $message }
     return $result
+}
+
+# text of a project file
+proc nik::bench::read_text {relative} {
+    variable root
+    set channel [open [file join $root $relative]]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 proc nik::bench::step_report {tag step open} {
@@ -230,19 +276,24 @@ proc nik::bench::median {values} {
     return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
 }
 
-# real-number model, 64 slices or a multiple
+# real-number model, 64 slices or a multiple, built by Verilator in the run's folder
+# Verilator runs the model about ten times as fast as Icarus, with the same counts to the bit
+# (note "CI time on a slower machine"); its build takes some 20 s of one core.
 proc nik::bench::compile_model {directory {slices 64}} {
     variable root
     if {![string is integer -strict $slices] || $slices < 64 || $slices % 64} {
         error "the model takes a multiple of 64 slices, not '$slices'"
     }
-    if {$slices == 64} {
-        set binary [file join $directory nik_model.vvp]
-    } else {
-        set binary [file join $directory nik_model$slices.vvp]
+    set name [expr {$slices == 64 ? "nik_model" : "nik_model$slices"}]
+    set binary [file normalize [file join $directory $name]]
+    file delete $binary
+    if {[catch {exec verilator --binary --timing --build-jobs 1 --top-module nik_model_run \
+            -GSLICES=$slices -Mdir [file join $directory ${name}_build] -o $binary \
+            [file join $root model nik_model.sv] [file join $root model nik_model_run.sv] \
+            [file join $root rtl nik_counter.sv] 2>@1} output]} {
+        error "verilator failed: [string range $output end-1500 end]"
     }
-    exec iverilog -g2012 -Wall -Pnik_model_run.SLICES=$slices -o $binary [file join $root model nik_model.sv] \
-        [file join $root model nik_model_run.sv] [file join $root rtl nik_counter.sv] 2>@1
+    if {![file executable $binary]} { error "verilator built no $binary" }
     return $binary
 }
 
@@ -269,7 +320,7 @@ proc nik::bench::write_params {file thetas gains deltas slice_noise common_noise
 # run the model and read what it wrote
 proc nik::bench::run_model {binary arguments out} {
     file delete $out
-    if {[catch {exec vvp -n $binary {*}$arguments +out=$out} message]} {
+    if {[catch {exec $binary +verilator+quiet {*}$arguments +out=$out} message]} {
         error "the model failed: $message"
     }
     if {![file exists $out]} { error "the model wrote no $out" }

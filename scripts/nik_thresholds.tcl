@@ -143,16 +143,19 @@ proc nik::thresholds::search {measure args} {
 
 # ngspice session on the threshold deck
 # The deck stays loaded, so every step keeps the mismatch that the seed drew at parse time.
+# -all 1 keeps every vector, for reading every node of an operating point.
 proc nik::thresholds::open_session {deck args} {
-    array set option {-tiles 16 -stop 2.4e-9 -step 50e-12 -log "" -save {}}
+    array set option {-tiles 16 -stop 2.4e-9 -step 50e-12 -log "" -save {} -all 0}
     array set option $args
     set channel [open "|ngspice -p [list $deck] 2>@1" r+]
     fconfigure $channel -buffering line
     set session [dict create channel $channel tiles $option(-tiles) stop $option(-stop) \
         step $option(-step) log $option(-log)]
-    set names {}
-    for {set slice 0} {$slice < 4 * $option(-tiles)} {incr slice} { lappend names d$slice }
-    command $session "save vdd [join $option(-save) { }] $names"
+    if {!$option(-all)} {
+        set names {}
+        for {set slice 0} {$slice < 4 * $option(-tiles)} {incr slice} { lappend names d$slice }
+        command $session "save vdd [join $option(-save) { }] $names"
+    }
     return $session
 }
 
@@ -194,6 +197,25 @@ proc nik::thresholds::final_values {session names} {
     foreach name $names {
         if {![dict exists $values $name]} { error "ngspice printed no final value of $name" }
     }
+    return $values
+}
+
+# read every node voltage after an operating point, in a session that keeps every vector
+# Branch currents and the devices' own inner nodes carry a '#' in their names and are left out.
+proc nik::thresholds::node_voltages {session} {
+    set plot ""
+    foreach line [command $session "echo nik_plot \$curplot"] {
+        regexp {^nik_plot (\S+)$} [string trim $line] -> plot
+    }
+    if {![string match op* $plot]} { error "the current plot is '$plot', not an operating point" }
+    set values [dict create]
+    foreach line [command $session "print all"] {
+        if {[regexp {^(\S+)\s*=\s*(\S+)$} [string trim $line] -> name value] && ![string match *#* $name]} {
+            if {![string is double -strict $value]} { error "ngspice printed '$value' for $name" }
+            dict set values $name $value
+        }
+    }
+    if {[dict size $values] == 0} { error "ngspice printed no node voltage" }
     return $values
 }
 

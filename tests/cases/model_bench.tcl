@@ -165,7 +165,7 @@ puts "running model_128_wave"
 if {[catch {nik::bench::compile_model $model_work 128} binary128]} {
     record model_128_compile 0 "the 128-slice model failed to compile: $binary128"
 } else {
-    record model_128_compile [string match *nik_model128.vvp $binary128] "compiled $binary128"
+    record model_128_compile [string match *nik_model128 $binary128] "compiled $binary128"
     set thetas128 {}
     for {set slice 0} {$slice < 128} {incr slice} { lappend thetas128 [expr {($slice - 63.5) * 1e-3}] }
     set params128 [file join $model_work params128.txt]

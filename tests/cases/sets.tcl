@@ -81,7 +81,7 @@ if {$status} {
 } else {
     set result [lindex $results 0]
     set levels [work_file sets_model/zero.txt 0.0]
-    set text [nik::bench::run_model [file join $sets_work nik_model.vvp] [list \
+    set text [nik::bench::run_model [file join $sets_work nik_model] [list \
         +params=[file join $sets_work model_params.txt] +mode=dc +draw_set=0 +draw_sigma=42e-3 \
         +levels=$levels +count=1] [file join $sets_work thetas.txt]]
     set thetas [lmap {- - value} [regexp -all -inline -line {^theta (\d+) (\S+)$} $text] { set value }]
@@ -169,7 +169,7 @@ if {$status} {
 } else {
     set result [lindex $results 0]
     set levels [work_file sets_model/zero.txt 0.0]
-    set text [nik::bench::run_model [file join $sets_work nik_model128.vvp] [list \
+    set text [nik::bench::run_model [file join $sets_work nik_model128] [list \
         +params=[file join $sets_work model_params128.txt] +mode=dc +draw_set=0 +draw_sigma=42e-3 \
         +levels=$levels +count=1] [file join $sets_work thetas128.txt]]
     set thetas [lmap {- - value} [regexp -all -inline -line {^theta (\d+) (\S+)$} $text] { set value }]

@@ -132,3 +132,41 @@ set session [nik::thresholds::open_session $deck]
 set status [catch {nik::thresholds::measure $session 0.75 [lrepeat 16 0.0]} message]
 nik::thresholds::close_session $session
 record thresholds_session_missing_line $status "read a missing line: $message"
+
+# read every node of an operating point, for the search's nodesets
+# A divider of 1 and 3 kohm from 1.2 V puts its middle at 0.9 V and its top at 1.2 V; the
+# supply's branch current carries a '#' and must be left out. A swapped divider would give 0.3 V.
+set deck [file join $work thresholds_nodes.sp]
+set channel [open $deck w]
+puts $channel "Divider for the operating point's nodes\nvsupply top 0 1.2\nrupper top middle 1k\nrlower middle 0 3k\n.end"
+close $channel
+puts "running thresholds_node_voltages"
+set session [nik::thresholds::open_session $deck -tiles 0 -all 1]
+set status [catch {
+    nik::thresholds::command $session op
+    nik::thresholds::node_voltages $session
+} nodes]
+nik::thresholds::close_session $session
+if {$status} {
+    record thresholds_node_voltages 0 $nodes
+} else {
+    set problems {}
+    foreach {name value} {middle 0.9 top 1.2} {
+        if {![dict exists $nodes $name]} {
+            lappend problems "no $name"
+        } elseif {abs([dict get $nodes $name] - $value) > 1e-6} {
+            lappend problems "$name = [dict get $nodes $name], expected $value"
+        }
+    }
+    dict for {name value} $nodes {
+        if {[string match *#* $name]} { lappend problems "kept $name" }
+    }
+    if {[dict size $nodes] != 2} { lappend problems "[dict size $nodes] nodes, expected 2" }
+    record thresholds_node_voltages [expr {[llength $problems] == 0}] [join $problems {; }]
+}
+
+# refuse to read the nodes before any analysis has run
+set session [nik::thresholds::open_session $deck -tiles 0 -all 1]
+set status [catch {nik::thresholds::node_voltages $session} message]
+nik::thresholds::close_session $session
+record thresholds_node_voltages_no_analysis $status "read nodes with no analysis: $message"

@@ -30,3 +30,11 @@ The clean-clone CI run of e4f2714, with every change above, passed the tests (50
 
 Since that run, `.ci/run` starts the macro configuration's rows once the five blocks that it extracts are drawn, and builds the core, the counter strip and the macro's GDS and LEF beside its first round, with the other configurations after them; in the run of e4f2714 the whole build took 5.3 minutes before any row started. Its control flow was run with stand-in make and signoff commands (all passing, a failing `make mim-area`, failing blocks), and its two make commands with `make -n`; it has had no whole CI run.
 
+## The project's CI run of eaae313
+The project's CI ran eaae313, with the rows started once the five blocks are drawn, and stopped at its 7,200 s: the macro configuration's rows took 6,918 s (115.3 minutes, against 116.2 in the clean-clone run of e4f2714), and with the build before them and the planted faults after them the run could not end within the limit. The reorder changed little because the cores were already busy: what is left is work, not waiting.
+
+## Second round: less work in the model and the threshold search
+Two parts of the work could be done with less CPU and the same figures:
+- The model ran in Icarus. Verilator builds it in about 20 s of one core in the run's folder and then runs it about ten times as fast: at tt, seed 1, the 20 drawn sets took 27 s against 122 s at 64 slices and 33 s against 390 s at 128 slices, builds included. Every count of every tone, every trimmed code, SFDR, third harmonic, gain and window figure came out the same to the bit at both sizes (both runs of nik::sets::run on the same parameters, compared line by line). Verilator had first counted 0 or 1 in every cycle of a tone that Icarus counted 7 to 64, while the model gave each decision its own delayed assignment inside the loop; the decisions now leave as one vector, which Icarus also counts as before. The macro_dc, model and split benches build the model; the counter's own bench still runs the counter and the model in Icarus.
+- Each step of the threshold search started its transient from an operating point found by gmin stepping from nothing, 8 to 10 s of the 25 to 28 s of a step at tt on one core. A first session now finds the operating point once and reads every node; the search's session takes those voltages as nodesets, so each step's operating point converges in a few direct iterations. Side by side under the same load, three steps at tt, seed 1, code 8 took 21.3, 19.0 and 24.1 s against 27.4, 29.1 and 28.3 s, with the same decisions. The whole search at code 0 and 6 mV (model, tt, seed 1) found all 64 thresholds that the CI run of e4f2714 found, to the printed digit, in 20 steps and 513 s including the first session, beside another search; the search at code 8 and 1 mV (macro_dc, tt, seed 1) found all 64 of its thresholds and the 39.65 mV split, in 29 steps and 720 s.
+
