@@ -177,8 +177,9 @@ proc nik::bench::latch_states {netlist tiles supply} {
 # A first session finds the operating point with every tile at the common mode, from gmin
 # stepping, and reads every node. The search's session takes those voltages as nodesets, so the
 # operating point at the start of each step's transient converges from them in a few direct
-# iterations instead of gmin stepping from nothing: at tt, seed 1, code 8, a step took 17.5 to
-# 19.5 s against 25 to 28 s, with the same decisions (note "CI time on a slower machine").
+# iterations instead of gmin stepping from nothing: at tt, seed 1, code 8, three steps took 19.0
+# to 24.1 s against 27.4 to 29.1 s side by side, with the same decisions (note "CI time on a
+# slower machine").
 proc nik::bench::thresholds {environment code resolution tag} {
     set directory [dict get $environment dir]
     set bits {}

@@ -228,11 +228,13 @@ Each bench's core-minutes below are its runs' spans, from the run's command file
 
 Against the clean-clone run of 0aa7b9c (49.5 minutes, 354 core-minutes by the same count), the 128-slice version added 11.1 minutes and 81 core-minutes: core128_levels 62, its model figures about 21 (the model bench went from 47 to 68) and the clock, bias, ladder and decimator benches about 12, while the other benches took a few minutes less than before. The decimator bench's test cases, which simulate eight broken variants, took the tests from 3.5 to 9.8 minutes beside the rows. The rows' 55.9 minutes are within their budget of 65, and the whole run within its 75.
 
-The clean-clone run of d7ae79a, on a machine each of whose cores takes about twice as long a run (core128_levels at tt 904 and 914 s of analysis against 434 to 466 s above), ran for 132.2 minutes and ended with status 1: over the 120-minute limit, and with tile_kick in the tile's configuration and tile_delay in the clock's over their time-outs beside the first round. Every row and fault of the macro configuration passed. The note "CI time on a slower machine" gives the cause and the changes that followed, each timed at tt on that machine: the tests start after `make rtl` at the lowest priority, `make -j` draws the blocks beside the counter's flow, the decimator's rows come first, the model draws its noise in line, the common-noise deck goes straight to gmin stepping, tile_kick, tile_delay, bias_start128 and ladder_settle use KLU, the four whole-core decks take a largest time step of 500 ps, and every configuration doubles its time-outs (`patience = 2`). None of them changes a row, corner, seed, level or cycle count. The clean-clone run of e4f2714, with all of them, passed every configuration as before (tests 502 passed, 0 failed; nikspread SIGNOFF PASS with 49 of 49 rows and 4 of 4 faults) in 128.2 minutes, still over the limit: its rows took 116.2 minutes against 120.3. Since then the rows start once the five blocks that they extract are drawn, which that run has not measured; the miss stands in `signoff/pending` as `ci_run_time`.
+The clean-clone run of d7ae79a, on a machine each of whose cores takes about twice as long a run (core128_levels at tt 904 and 914 s of analysis against 434 to 466 s above), ran for 132.2 minutes and ended with status 1: over the 120-minute limit, and with tile_kick in the tile's configuration and tile_delay in the clock's over their time-outs beside the first round. Every row and fault of the macro configuration passed. The note "CI time on a slower machine" gives the cause and the changes that followed, each timed at tt on that machine: the tests start after `make rtl` at the lowest priority, `make -j` draws the blocks beside the counter's flow, the decimator's rows come first, the model draws its noise in line, the common-noise deck goes straight to gmin stepping, tile_kick, tile_delay, bias_start128 and ladder_settle use KLU, the four whole-core decks take a largest time step of 500 ps, and every configuration doubles its time-outs (`patience = 2`). None of them changes a row, corner, seed, level or cycle count. The clean-clone run of e4f2714, with all of them, passed every configuration as before (tests 502 passed, 0 failed; nikspread SIGNOFF PASS with 49 of 49 rows and 4 of 4 faults) in 128.2 minutes, still over the limit: its rows took 116.2 minutes against 120.3. Since then the rows start once the five blocks that they extract are drawn, which saved no time in the project's CI run of eaae313 (its rows took 115.3 minutes, and it stopped at 120).
+
+Two later changes do the same work with less CPU and change no figure: Verilator builds the real-number model in each run that uses it, about ten times as fast as Icarus once built, and the threshold search starts each step's operating point from the node voltages of one operating point found first, a quarter less time a step (note "CI time on a slower machine"). The clean-clone run of cfb0993 (fresh clone, empty HOME, 8 cores) ended with status 0 in 110.9 minutes, within the 120-minute limit, and `time` measured 852.6 user core-minutes: tests 504 passed, 0 failed; the macro configuration SIGNOFF PASS, its rows in 106.0 minutes with all 49 met and every one of their 350 values equal to the run of e4f2714's, its four faults in 4.8 minutes; bias, clock, input, ladder and tile SIGNOFF PASS; the assembled macro's SIGNOFF OPEN only on its 'tool:' MIM.gR row. On this machine the run is still over the architecture's 75-minute budget, which stands in `signoff/pending` as `ci_run_time`.
 
 ## Open items
 
-`signoff/pending` lists what is not met and what is not built yet. Every row of the specification is met. Three budgets miss at a crossing of the corners: the comparator's delay at ss_bcs, the preamplifier's gain at the fast, hot crossing and the slice spread at ff_wcs and ss_cold_low. The clock skew across the 64 slices misses the architecture's 20 ps on the extracted core (47 to 58 ps at ss_hot and ss_cold), from the mismatch of the tiles' leaf drivers. Each row gives its best figure and its attempts. signoff's DRC of the assembled macro counts the core's MIM twice against the chip rule MIM.gR, because it checks the core and the macro side by side in one layout, so that item stands as a 'tool:' row and `make mim-area` checks each cell alone. The 128-slice version's core is not drawn yet, which stands as a row without a colon, and its clock skew across the 128 slices with mismatch misses the 20 ps budget at the slow corners (28 to 39 ps) as the 64-slice core's does. The schematic of nik_clock writes its trunk pMOS as one wide finger, which the kit's model makes about 11 % weaker than the drawn fingers, and the counters' constraints leave the receiving end of the 128-slice version's reset path untimed; both stand as rows.
+`signoff/pending` lists what is not met and what is not built yet. Every row of the specification is met. Three budgets miss at a crossing of the corners: the comparator's delay at ss_bcs, the preamplifier's gain at the fast, hot crossing and the slice spread at ff_wcs and ss_cold_low. The clock skew across the 64 slices misses the architecture's 20 ps on the extracted core (47 to 58 ps at ss_hot and ss_cold), from the mismatch of the tiles' leaf drivers. Each row gives its best figure and its attempts. signoff's DRC of the assembled macro counts the core's MIM twice against the chip rule MIM.gR, because it checks the core and the macro side by side in one layout, so that item stands as a 'tool:' row and `make mim-area` checks each cell alone. The 128-slice version's core is not drawn yet, which stands as a row without a colon, and its clock skew across the 128 slices with mismatch misses the 20 ps budget at the slow corners (28 to 39 ps) as the 64-slice core's does. The schematic of nik_clock writes its trunk pMOS as one wide finger, which the kit's model makes about 11 % weaker than the drawn fingers, and the counters' constraints leave the receiving end of the 128-slice version's reset path untimed; both stand as rows. The clean-clone CI run takes 110.9 minutes on this machine, within the 120-minute limit but over the architecture's 75-minute budget, which stands as a row with its attempts.
 
 ## Blocks
 

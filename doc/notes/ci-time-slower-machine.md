@@ -38,3 +38,8 @@ Two parts of the work could be done with less CPU and the same figures:
 - The model ran in Icarus. Verilator builds it in about 20 s of one core in the run's folder and then runs it about ten times as fast: at tt, seed 1, the 20 drawn sets took 27 s against 122 s at 64 slices and 33 s against 390 s at 128 slices, builds included. Every count of every tone, every trimmed code, SFDR, third harmonic, gain and window figure came out the same to the bit at both sizes (both runs of nik::sets::run on the same parameters, compared line by line). Verilator had first counted 0 or 1 in every cycle of a tone that Icarus counted 7 to 64, while the model gave each decision its own delayed assignment inside the loop; the decisions now leave as one vector, which Icarus also counts as before. The macro_dc, model and split benches build the model; the counter's own bench still runs the counter and the model in Icarus.
 - Each step of the threshold search started its transient from an operating point found by gmin stepping from nothing, 8 to 10 s of the 25 to 28 s of a step at tt on one core. A first session now finds the operating point once and reads every node; the search's session takes those voltages as nodesets, so each step's operating point converges in a few direct iterations. Side by side under the same load, three steps at tt, seed 1, code 8 took 21.3, 19.0 and 24.1 s against 27.4, 29.1 and 28.3 s, with the same decisions. The whole search at code 0 and 6 mV (model, tt, seed 1) found all 64 thresholds that the CI run of e4f2714 found, to the printed digit, in 20 steps and 513 s including the first session, beside another search; the search at code 8 and 1 mV (macro_dc, tt, seed 1) found all 64 of its thresholds and the 39.65 mV split, in 29 steps and 720 s.
 
+## The run after the second round
+The clean-clone CI run of cfb0993 (fresh clone, the shared lock beside it, empty HOME, 8 cores) ended with status 0 in 110.9 minutes, within the 120-minute limit; `time` measured 852.6 user and 5.3 system core-minutes. The leaf blocks took 0.1 minutes, and the core, the counter strip, the macro's GDS and LEF and `make mim-area` 12.7 minutes beside the first round. The macro configuration's rows took 106.0 minutes (6,359 s, against 116.2 in the run of e4f2714), with all 49 met, and its four faults 4.8 minutes (the ladder's split run took 60 s against 286 s). Every one of the 350 values that the rows recorded equals the run of e4f2714's. The tests passed (504 passed, 0 failed) at the lowest priority, ending 108 minutes in. The other configurations, started after the build, ended as before: bias, clock, input, ladder and tile SIGNOFF PASS in 9.9, 9.0, 7.7, 5.9 and 22.6 minutes, and the assembled macro's SIGNOFF OPEN only on its 'tool:' MIM.gR row, in 29.9 minutes.
+
+The first round held the build beside it, so it ended 51 to 57 minutes into the rows, against 43 to 52 in the run of e4f2714: starting the rows before the build saved no time, as the project's CI run of eaae313 had shown. The saving is in the runs after it: the eight model runs took 7 to 14 minutes each against 21 to 23, and core128_levels started 84 to 91 minutes in, against 88 to 98. The run stays over the architecture's budget of 75 minutes, which was set on a machine about twice as fast; that miss stands in `signoff/pending` as `ci_run_time`.
+
