@@ -207,8 +207,12 @@ proc nik::bench::thresholds {environment code resolution tag} {
     # nodesets for every node that no voltage source to ground sets
     # KLU takes a nodeset only on a node with an element on its diagonal, which a node set
     # by a source alone lacks (the latch hold's control line).
+    # The operating point's deck holds the bench deck and the command's lines as written.
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
     set sourced {}
-    foreach line [concat $lines [split [read_text bench/nik_thresholds.sp] \n]] {
+    foreach line [split $text \n] {
         if {[regexp -nocase {^\s*v\S*\s+(\S+)\s+0\s} $line -> node]} { lappend sourced [string tolower $node] }
     }
     set nodeset_lines {}
@@ -239,15 +243,6 @@ proc nik::bench::thresholds {environment code resolution tag} {
     close $log
     if {$status} { return -options $options $message }
     return $result
-}
-
-# text of a project file
-proc nik::bench::read_text {relative} {
-    variable root
-    set channel [open [file join $root $relative]]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc nik::bench::step_report {tag step open} {
